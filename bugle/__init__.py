@@ -1,0 +1,2 @@
+"""bugle-mdac helpers: the two-point gain fit, the threshold finder, the worst-case picker and a
+small ngspice runner, used by the command benches in benches/."""
