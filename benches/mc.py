@@ -57,14 +57,14 @@ def gain_main(cycles):
              "let vh = v(vdd)[10]/2"]
     for k in range(1, cycles):
         lines += [f"let vres{k} = v(vres)[{(k + 1) * 1000 - 3}]",
-                  f"let d{k} = (v(dh)[{k * 1000 + 800}] > vh) + (v(dl)[{k * 1000 + 800}] > vh) - 1",
+                  f"let d{k} = (v(dh)[{k * 1000 + 800}] gt vh) + (v(dl)[{k * 1000 + 800}] gt vh) - 1",
                   f"print vres{k} d{k}"]
     return "\n".join(lines)
 
 
 def decide_main(node):
     return "\n".join(["save v(dh) v(dl) v(vdd)", "tran 0.1n 85n", "linearize v(dh) v(dl) v(vdd)",
-                      f"let bit = v({node})[800] > v(vdd)[10]/2",
+                      f"let bit = v({node})[800] gt v(vdd)[10]/2",
                       f"let margin = abs(v({node})[800] - v(vdd)[10]/2)/v(vdd)[10]",
                       "print bit margin"])
 

@@ -33,22 +33,22 @@ let ifeed_refn_ua = 0
 let ifeed_sum_ua = 0
 let d_wrong = 0
 let k = 1
-while k < 27
+while k lt 27
   let iend = (k + 1)*1000 - 3
   let imid = k*1000 + 800
   let vinv = v(vk)[iend]
-  let dv = (v(dh)[imid] > vh) + (v(dl)[imid] > vh) - 1
-  let dideal = (vinv > 0.615) + (vinv > 0.465) - 1
+  let dv = (v(dh)[imid] gt vh) + (v(dl)[imid] gt vh) - 1
+  let dideal = (vinv gt 0.615) + (vinv gt 0.465) - 1
   let ideal = 0.54 + 2*(vinv - 0.54) - dv*0.3
-  let e = abs(v(vres)[iend] - ideal)*1e3
+  let errv = abs(v(vres)[iend] - ideal)*1e3
   let vr = v(vres)[iend]
-  echo "point $&k vin $&vinv d $&dv vres $&vr err_mv $&e"
-  if e > err_max_mv
-    let err_max_mv = e
+  echo "point $&k vin $&vinv d $&dv vres $&vr err_mv $&errv"
+  if errv gt err_max_mv
+    let err_max_mv = errv
   end
   if dv ne 0
-    if e > err_d1_mv
-      let err_d1_mv = e
+    if errv gt err_d1_mv
+      let err_d1_mv = errv
     end
   end
   if dv ne dideal
@@ -59,16 +59,16 @@ while k < 27
   let ib = abs(mean(i(vcm)[i0,iend]))*1e6
   let ic = abs(mean(i(vrefn)[i0,iend]))*1e6
   let id = abs(mean(i(vsum)[i0,iend]))*1e6
-  if ia > ifeed_refp_ua
+  if ia gt ifeed_refp_ua
     let ifeed_refp_ua = ia
   end
-  if ib > ifeed_cm_ua
+  if ib gt ifeed_cm_ua
     let ifeed_cm_ua = ib
   end
-  if ic > ifeed_refn_ua
+  if ic gt ifeed_refn_ua
     let ifeed_refn_ua = ic
   end
-  if id > ifeed_sum_ua
+  if id gt ifeed_sum_ua
     let ifeed_sum_ua = id
   end
   let k = k + 1

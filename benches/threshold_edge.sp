@@ -20,22 +20,22 @@ let vh = vdv/2
 let edge_err_max_mv = 0
 let edge_invalid = 0
 let k = 1
-while k < 7
+while k lt 7
   let iend = (k + 1)*1000 - 3
   let imid = k*1000 + 800
   let idac = k*1000 + 540
-  if abs(v(dh)[idac] - vh) < 0.3*vdv
+  if abs(v(dh)[idac] - vh) lt 0.3*vdv
     let edge_invalid = edge_invalid + 1
   end
-  if abs(v(dl)[idac] - vh) < 0.3*vdv
+  if abs(v(dl)[idac] - vh) lt 0.3*vdv
     let edge_invalid = edge_invalid + 1
   end
   let vinv = v(vk)[iend]
-  let dv = (v(dh)[imid] > vh) + (v(dl)[imid] > vh) - 1
-  let e = abs(v(vres)[iend] - (0.54 + 2*(vinv - 0.54) - dv*0.3))*1e3
-  echo "point $&k vin $&vinv d $&dv err_mv $&e"
-  if e > edge_err_max_mv
-    let edge_err_max_mv = e
+  let dv = (v(dh)[imid] gt vh) + (v(dl)[imid] gt vh) - 1
+  let errv = abs(v(vres)[iend] - (0.54 + 2*(vinv - 0.54) - dv*0.3))*1e3
+  echo "point $&k vin $&vinv d $&dv err_mv $&errv"
+  if errv gt edge_err_max_mv
+    let edge_err_max_mv = errv
   end
   let k = k + 1
 end

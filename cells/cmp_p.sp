@@ -1,22 +1,24 @@
 * cmp_p: StrongARM comparator with PMOS input pair, for the lower threshold (DL).
-* Q = (INP > INN), decided at STROBE rising, held by a NOR SR latch until the next decision.
+* Q = (INP > INN), decided at STROBE rising, held by a NAND SR latch until the next decision.
 * INP (VIN, 0.24 ... 0.84 V) and INN (VTH_LO = 0.465 V) are tracked while TRK is high and held on
 * matched cmim capacitors from TRK falling, so VIN may move once P1 has ended.
 * The pair sees VDD - 0.465 = 0.615 V of gate drive at VDD = 1.08 V (tail switch to VDD).
 .subckt cmp_p INP INN STROBE TRK TRKB Q VDD VSS
-* --- track and hold: CMOS gates, identical on both inputs (see cmp_n), 100 fF cmim holds
-XMtpn INP TRK  HP VSS sg13_lv_nmos w=0.5u l=0.13u
-XMtpp INP TRKB HP VDD sg13_lv_pmos w=1u   l=0.13u
-XMtnn INN TRK  HN VSS sg13_lv_nmos w=0.5u l=0.13u
-XMtnp INN TRKB HN VDD sg13_lv_pmos w=1u   l=0.13u
-XChp HP VSS cap_cmim w=8.2u l=8.2u
+* --- track and hold: CMOS gates, identical on both inputs (see cmp_n), 100 fF cmim holds;
+*     at 0.465 V the NMOS half carries it (4 kohm at ss_cold); NMOS width 1.7 um
+*     balances its channel charge against the PMOS overlap when P1E closes (tap kick 1 to 2 mV)
+XMtpn INP TRK  HP VSS sg13_lv_nmos w=1.7u l=0.5u     ; n side from 0.24 V to 0.65 V
+XMtpp INP TRKB HP VDD sg13_lv_pmos w=4u l=0.13u     ; p side from 0.55 V to 0.84 V
+XMtnn INN TRK  HN VSS sg13_lv_nmos w=1.7u l=0.5u     ; same gates as on INP: injection cancels
+XMtnp INN TRKB HN VDD sg13_lv_pmos w=4u l=0.13u
+XChp HP VSS cap_cmim w=8.2u l=8.2u                  ; 100 fF hold, a separate instance per side
 XChn HN VSS cap_cmim w=8.2u l=8.2u
 * --- STROBE inverter: the PMOS tail and the NMOS resets need the active-low strobe
 XMi1 SB STROBE VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMi2 SB STROBE VSS VSS sg13_lv_nmos w=1u l=0.13u
 * --- StrongARM, the complement of cmp_n
 XM0  T  SB VDD VDD sg13_lv_pmos w=4u l=0.13u        ; tail switch
-XM1  X1 HP T  VDD sg13_lv_pmos w=4u l=0.3u ng=2     ; input pair: W*L = 1.2 um^2, about 3 mV sigma (pair)
+XM1  X1 HP T  VDD sg13_lv_pmos w=4u l=0.3u ng=2     ; input pair: W*L = 1.2 um^2; threshold sigma 3.4 mV (30 samples, ss_cold)
 XM2  X2 HN T  VDD sg13_lv_pmos w=4u l=0.3u ng=2
 XM3  O1 O2 X1 VDD sg13_lv_pmos w=2u l=0.2u          ; latch pmos
 XM4  O2 O1 X2 VDD sg13_lv_pmos w=2u l=0.2u
@@ -26,19 +28,28 @@ XM7  O1 SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; reset: outputs and interna
 XM8  O2 SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XM9  X1 SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XM10 X2 SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* --- output latch: NOR SR (active-high set/reset), holds in reset where O1 = O2 = VSS.
-*     INP > INN: the INN device carries more current, O2 rises: set.
-XMa1 PA O1 VDD VDD sg13_lv_pmos w=1u l=0.13u        ; series stack, wider
-XMa2 QI QB PA  VDD sg13_lv_pmos w=1u l=0.13u
-XMa3 QI O1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMa4 QI QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMb1 PB O2 VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMb2 QB QI PB  VDD sg13_lv_pmos w=1u l=0.13u
-XMb3 QB O2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XMb4 QB QI VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-* --- output buffer from QB, and a dummy on QI for equal latch loads
-XMo1 Q QB VDD VDD sg13_lv_pmos w=1u   l=0.13u
-XMo2 Q QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XM11 T  SB VSS VSS sg13_lv_nmos w=0.3u l=0.13u      ; tail node to VSS in reset: the pair is off, so a moving
+*                                                     INP cannot drag the tail and, through INN's gate, the tap
+* --- output inverters: each StrongARM output drives one identical inverter, in the same state
+*     (reset, low) before every decision, so the latch's last state cannot load O1 and O2
+*     unequally (the hysteresis found in cmp_n, design note)
+XMj1 SN O2 VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XMj2 SN O2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMj3 RN O1 VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XMj4 RN O1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* --- output latch: NAND SR, set by SN low (O2 rose: INP > INN), reset by RN low; holds while
+*     SN = RN = 1, through the StrongARM's reset in P1.  QI = NAND(SN, QB), QB = NAND(RN, QI)
+XMa1 QI SN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMa2 QI QB VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMa3 QI SN NA  VSS sg13_lv_nmos w=1u   l=0.13u      ; series NMOS stack, twice the width
+XMa4 NA QB VSS VSS sg13_lv_nmos w=1u   l=0.13u
+XMb1 QB RN VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMb2 QB QI VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XMb3 QB RN NB  VSS sg13_lv_nmos w=1u   l=0.13u
+XMb4 NB QI VSS VSS sg13_lv_nmos w=1u   l=0.13u
+* --- output buffer from QB (Q = NOT QB = QI), and a dummy on QI for equal latch loads
+XMo1 Q  QB VDD VDD sg13_lv_pmos w=1u   l=0.13u
+XMo2 Q  QB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMd1 QD QI VDD VDD sg13_lv_pmos w=1u   l=0.13u
 XMd2 QD QI VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 .ends cmp_p
