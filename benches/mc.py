@@ -20,7 +20,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bugle.fit import gain_error_pct, two_point_gain  # noqa: E402
 from bugle.search import find_threshold  # noqa: E402
-from bugle.spice import run, write_spiceinit  # noqa: E402
+from bugle.spice import SpiceError, run, write_spiceinit  # noqa: E402
 from bugle.worst import worst  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -29,7 +29,26 @@ SPAN, RESOLUTION = 0.080, 0.0005
 GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 
-def deck(levels, main):
+# The whole stage's operating point at ss_cold with mismatch can fail in Newton (the kit's rppd
+# model returns NaN far from the solution). A run that fails there is run once more with a looser
+# voltage tolerance for Newton (vntol 10 uV, default 1 uV), and the bench counts such runs.
+FALLBACK = ".option vntol=1e-5"
+fallbacks = 0
+
+
+def simulate(levels, main, name, want):
+    global fallbacks
+    try:
+        return run(deck(levels, main), os.environ["SIGNOFF_DIR"], name, want)
+    except SpiceError:
+        with open(os.path.join(os.environ["SIGNOFF_DIR"], name + ".log")) as f:
+            if "operating point could not be simulated" not in f.read():
+                raise
+    fallbacks += 1
+    return run(deck(levels, main, FALLBACK), os.environ["SIGNOFF_DIR"], name, want)
+
+
+def deck(levels, main, options=""):
     """A deck of len(levels) cycles, cycle k holding VIN = levels[k]; main is its control part."""
     params = " ".join(f"lv{k}={v:.6f}" for k, v in enumerate(levels))
     # The held level of the cycle: lv0 in cycle 0, lv1 in cycle 1, ...
@@ -44,6 +63,7 @@ def deck(levels, main):
         f".include {ROOT}/benches/fixtures/stage.sp",
         f".param {params}",
         f"Bvk vk 0 V={{{expr}}}",
+        options,
         ".control",
         main,
         ".endc",
@@ -76,7 +96,7 @@ def main():
     # Gain: dummy cycle, then the four points.
     levels = [GAIN_POINTS[0]] + GAIN_POINTS
     want = [f"vres{k}" for k in range(1, 5)] + [f"d{k}" for k in range(1, 5)]
-    fig = run(deck(levels, gain_main(len(levels))), folder, "gain", want)
+    fig = simulate(levels, gain_main(len(levels)), "gain", want)
     errors = {}
     for name, (a, b), d in (("d_minus", (1, 2), -1), ("d_plus", (3, 4), 1)):
         if fig[f"d{a}"] != d or fig[f"d{b}"] != d:
@@ -91,7 +111,7 @@ def main():
     # Thresholds, each by bisection.
     for label, node, ideal in (("hi", "dh", VTH_HI), ("lo", "dl", VTH_LO)):
         def decide(v, node=node):
-            f = run(deck([v], decide_main(node)), folder, f"thr_{label}", ["bit", "margin"])
+            f = simulate([v], decide_main(node), f"thr_{label}", ["bit", "margin"])
             if f["margin"] < 0.3:
                 sys.exit(f"mc: {node} at VIN = {v:.5f} V is not a valid logic level "
                          f"({f['margin']:.2f} of VDD from mid-rail)")
@@ -100,6 +120,7 @@ def main():
         print(f"thr_{label}_v = {est:.6f}")
         print(f"thr_{label}_err_mv = {abs(est - ideal) * 1e3:.4f}")
         print(f"thr_{label}_runs = {len(decisions)}")
+    print(f"op_fallback_runs = {fallbacks}")
 
 
 if __name__ == "__main__":

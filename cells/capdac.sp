@@ -32,9 +32,10 @@ XMfp VIN P1B BF VDD sg13_lv_pmos w=32u l=0.2u ng=8
 * --- P1E: top-plate switch. Both sides sit at VSUM, so its charge is signal-independent.
 *     Ron 440 ohm at ss_cold (switch_ron) puts the P1 loop's R x (Cs + Cf) pole near 110 MHz.
 *     The main switch puts well under half its channel charge on SUM (alone: +2.6 mV at OUT, tt),
-*     so the dummy is 0.38x, not 0.5x: -0.13 ... +0.16 mV with an ideal op-amp (ff_hot aside).
+*     so the dummy is under 0.5x: 2.3 um nulled it with an ideal op-amp, 2.62 um with the real one
+*     (about -1.2 mV at the output per um of dummy).
 XMt  SUM P1E  OUT VSS sg13_lv_nmos w=6u   l=0.13u ng=2 ; minimum L: Ron x charge goes with L^2
-XMtd SUM P1EB SUM VSS sg13_lv_nmos w=2.3u l=0.13u ng=1 ; dummy, 0.38x: nulls the top-plate offset (capdac_t, tt)
+XMtd SUM P1EB SUM VSS sg13_lv_nmos w=2.62u l=0.13u ng=1 ; dummy, 0.44x: nulls the top-plate offset with the real op-amp (residue, tt)
 *
 * --- P2: Cf bottom to OUT, in the amplify loop: <= 300 ohm at ss_cold (233 ohm); 80 fF on OUT
 XMon BF P2  OUT VSS sg13_lv_nmos w=48u l=0.5u ng=8  ; 3x the VIN switch

@@ -9,12 +9,12 @@
 * Stage 3  NMOS common source, PMOS source: OUT. Rf (rppd) + Cc2 from B to OUT.
 *
 * Hand numbers (tt op point): gm1 = 1.23 mS, gm21 = gm22 = 0.95 mS, gm3 = 4.85 mS,
-*   r1 = 18 kohm, r21 ~ 190 kohm, r22 ~ 220 kohm, A3 = gm3 r3 ~ 17, Cc1 = 21 pF, Cc2 = 1.25 pF,
+*   r1 = 18 kohm, r21 ~ 190 kohm, r22 ~ 220 kohm, A3 = gm3 r3 ~ 17, Cc1 = 46 pF, Cc2 = 1.25 pF,
 *   CL ~ 4.2 pF (3 pF next stage + the feedback network + switches).
 *   fu    = (gm22/gm21) gm1 / (2 pi Cc2)          ~ 155 MHz (130 MHz simulated on 3.9 pF)
 *   Ceq   = Cc2 gm21/gm22                         = 1.25 pF (gm1/(2 pi fu) = 1.5 pF simulated)
-*   p1    = 1 / (2 pi r1 Cc1 gm21 r21)            ~ 2.5 kHz (A, Miller on Cc1 across 2.1)
-*   z_C1  = 1 / (2 pi r21 Cc1)                    ~ 40 kHz
+*   p1    = 1 / (2 pi r1 Cc1 gm21 r21)            ~ 1.1 kHz (A, Miller on Cc1 across 2.1)
+*   z_C1  = 1 / (2 pi r21 Cc1)                    ~ 18 kHz (hand r21; tuned on p2 in the stage)
 *   p2    = 1 / (2 pi r22 A3 Cc2)                 ~ 35 kHz  (z_C1 = p2: r21 Cc1 = r22 A3 Cc2)
 *   p3    = gm3 / (2 pi CL)                       ~ 180 MHz, cancelled by Rf's zero:
 *   Rf    = (1 + CL/Cc2) / gm3                    ~ 0.9 kohm
@@ -30,10 +30,11 @@ XMm2  A   D1  VSS VSS sg13_lv_nmos w=18u l=1u ng=2    ; mirror output, L = 1 um 
 XM21  C21 A    VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2 ; 78 uA near the mirror's VGS; L = 0.5 um keeps A's pole high
 XMc21 N   VBNC C21 VSS sg13_lv_nmos w=16u l=0.5u ng=2 ; cascode as in 2.2, so N matches B
 XMp21 N   VBP  VDD VDD sg13_lv_pmos w=84u l=1u ng=8   ; load: 2.2's 78 uA plus ~12 uA that XMx takes back
-XCc1  A   N   cap_cmim w=59u l=59u                    ; Cc1, 4 x 5.2 pF = 21 pF: r21 Cc1 = r22 A3 Cc2 at tt
-XCc1b A   N   cap_cmim w=59u l=59u
-XCc1c A   N   cap_cmim w=59u l=59u
-XCc1d A   N   cap_cmim w=59u l=59u
+XCc1  A   N   cap_cmim w=88u l=88u                    ; Cc1, 4 x 11.6 pF = 46 pF: z_C1 = p2 on the stage at tt
+*     (21 pF from the hand numbers left a 0.4 mV slow tail at 0.84 V; design notes)
+XCc1b A   N   cap_cmim w=88u l=88u
+XCc1c A   N   cap_cmim w=88u l=88u
+XCc1d A   N   cap_cmim w=88u l=88u
 * --- N's DC keeper: a slow local loop that holds N on B (unity gain ~ 10 kHz, under z_C1 = p2).
 *     The signal at N equals that at B when z_C1 = p2, so the loop sees almost no signal and only
 *     takes out the DC mismatch of 2.1 against 2.2, which r21 alone turns into sigma ~ 0.17 V at N.
