@@ -14,13 +14,14 @@ from the others only in .param values, so each run draws the same mismatch (the 
 Any failed simulation, missing figure or unexpected segment stops the bench with a non-zero exit.
 """
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bugle.fit import gain_error_pct, two_point_gain  # noqa: E402
 from bugle.search import find_threshold  # noqa: E402
-from bugle.spice import SpiceError, run, write_spiceinit  # noqa: E402
+from bugle.spice import SpiceError, parse_figures, run, write_spiceinit  # noqa: E402
 from bugle.worst import worst  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -30,22 +31,52 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 
 # The whole stage's operating point at ss_cold with mismatch can fail in Newton (the kit's rppd
-# model returns NaN far from the solution). A run that fails there is run once more with a looser
-# voltage tolerance for Newton (vntol 10 uV, default 1 uV), and the bench counts such runs.
-FALLBACK = ".option vntol=1e-5"
+# model returns NaN far from the solution). So each sample's operating point is found once, by
+# an op run (retried with a looser Newton voltage tolerance, vntol 10 uV, if it fails), and its
+# node voltages become the first guess (.nodeset) of every later run of the sample. Newton sits on
+# an edge there: a run whose operating point still fails is run again with, in turn, the looser
+# voltage tolerance, the KLU solver, or a tighter pivot tolerance (none changes the circuit or the
+# transient's reltol); the bench counts the runs that needed one (op_fallback_runs).
+FALLBACKS = [".option vntol=1e-5", ".option klu", ".option pivtol=1e-15 pivrel=1e-5"]
+NODESET = "nodeset.sp"
 fallbacks = 0
 
 
-def simulate(levels, main, name, want):
+# The op run gives only a first guess, so any tolerance that reaches a solution serves there.
+GUESS_FALLBACKS = [".option reltol=1e-3 vntol=1e-4", ".option klu reltol=1e-3",
+                   ".option itl1=10 itl2=10", ".option reltol=1e-2 vntol=1e-3 abstol=1e-10"]
+
+
+def simulate(levels, main, name, want, guess=True):
     global fallbacks
-    try:
-        return run(deck(levels, main), os.environ["SIGNOFF_DIR"], name, want)
-    except SpiceError:
-        with open(os.path.join(os.environ["SIGNOFF_DIR"], name + ".log")) as f:
-            if "operating point could not be simulated" not in f.read():
+    folder = os.environ["SIGNOFF_DIR"]
+    extra = f".include {os.path.join(folder, NODESET)}" if guess else ""
+    for k, option in enumerate([""] + FALLBACKS + ([] if guess else GUESS_FALLBACKS)):
+        try:
+            result = run(deck(levels, main, extra + "\n" + option), folder, name, want)
+            fallbacks += k > 0
+            return result
+        except SpiceError:
+            with open(os.path.join(folder, name + ".log")) as f:
+                log = f.read()
+            if "operating point could not be simulated" not in log and not re.search(r"\bnan\b", log):
                 raise
-    fallbacks += 1
-    return run(deck(levels, main, FALLBACK), os.environ["SIGNOFF_DIR"], name, want)
+    raise SpiceError(f"{name}: no operating point, with or without the fallback options")
+
+
+def write_nodeset(level):
+    """Find the sample's operating point with VIN at level, and keep it as a .nodeset file."""
+    simulate([level], "op\nprint all > op_nodes.txt\nlet op_done = 1\nprint op_done", "op",
+             ["op_done"], guess=False)
+    folder = os.environ["SIGNOFF_DIR"]
+    with open(os.path.join(folder, "op_nodes.txt")) as f:
+        nodes = parse_figures(f.read())
+    lines = [f".nodeset v({n})={v:.9g}" for n, v in nodes.items() if "#" not in n and n != "op_done"]
+    if len(lines) < 50:
+        raise SpiceError(f"the operating point gave only {len(lines)} node voltages")
+    with open(os.path.join(folder, NODESET), "w") as f:
+        f.write("* the sample's operating point at VIN = %g V, a first guess for its runs\n" % level)
+        f.write("\n".join(lines) + "\n")
 
 
 def deck(levels, main, options=""):
@@ -93,6 +124,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     write_spiceinit(folder, os.environ["SIGNOFF_HEADER"])
 
+    write_nodeset(GAIN_POINTS[0])
     # Gain: dummy cycle, then the four points.
     levels = [GAIN_POINTS[0]] + GAIN_POINTS
     want = [f"vres{k}" for k in range(1, 5)] + [f"d{k}" for k in range(1, 5)]
