@@ -32,49 +32,64 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 # The whole stage's operating point at ss_cold with mismatch can fail in Newton (the kit's rppd
 # model returns NaN far from the solution). So each sample's operating point is found once, by
-# an op run (retried with a looser Newton voltage tolerance, vntol 10 uV, if it fails), and its
-# node voltages become the first guess (.nodeset) of every later run of the sample. Newton sits on
-# an edge there: a run whose operating point still fails is run again with, in turn, the looser
-# voltage tolerance, the KLU solver, or a tighter pivot tolerance (none changes the circuit or the
-# transient's reltol); the bench counts the runs that needed one (op_fallback_runs).
-FALLBACKS = [".option vntol=1e-5", ".option klu", ".option pivtol=1e-15 pivrel=1e-5"]
-NODESET = "nodeset.sp"
+# an op run, and its node voltages become the first guess (.nodeset) of every later run of the
+# sample. Newton still sits on an edge there: a run whose operating point fails is run again
+# with, in turn, a looser Newton voltage tolerance, the KLU solver, or a tighter pivot tolerance
+# (none changes the circuit or the transient's reltol); and last, with a first guess found by an
+# op run at the run's own VIN. An op run, which gives only a guess, may also loosen reltol. The
+# bench counts the runs that needed any of this (op_fallback_runs).
+FALLBACKS = ["", ".option vntol=1e-5", ".option klu", ".option pivtol=1e-15 pivrel=1e-5"]
+GUESS_FALLBACKS = [".option reltol=1e-3 vntol=1e-4", ".option klu reltol=1e-3",
+                   ".option itl1=10 itl2=10", ".option reltol=1e-2 vntol=1e-3 abstol=1e-10"]
 fallbacks = 0
 
 
-# The op run gives only a first guess, so any tolerance that reaches a solution serves there.
-GUESS_FALLBACKS = [".option reltol=1e-3 vntol=1e-4", ".option klu reltol=1e-3",
-                   ".option itl1=10 itl2=10", ".option reltol=1e-2 vntol=1e-3 abstol=1e-10"]
+def op_failed(name):
+    with open(os.path.join(os.environ["SIGNOFF_DIR"], name + ".log")) as f:
+        log = f.read()
+    return "operating point could not be simulated" in log or re.search(r"\bnan\b", log)
 
 
-def simulate(levels, main, name, want, guess=True):
-    global fallbacks
+def attempt(levels, main, name, want, guess, options):
+    """The first of the options with which the run finds its operating point."""
     folder = os.environ["SIGNOFF_DIR"]
-    extra = f".include {os.path.join(folder, NODESET)}" if guess else ""
-    for k, option in enumerate([""] + FALLBACKS + ([] if guess else GUESS_FALLBACKS)):
+    extra = f".include {os.path.join(folder, guess)}" if guess else ""
+    for option in options:
         try:
-            result = run(deck(levels, main, extra + "\n" + option), folder, name, want)
-            fallbacks += k > 0
-            return result
+            return run(deck(levels, main, extra + "\n" + option), folder, name, want)
         except SpiceError:
-            with open(os.path.join(folder, name + ".log")) as f:
-                log = f.read()
-            if "operating point could not be simulated" not in log and not re.search(r"\bnan\b", log):
+            if not op_failed(name):
                 raise
-    raise SpiceError(f"{name}: no operating point, with or without the fallback options")
+    return None
 
 
-def write_nodeset(level):
+def simulate(levels, main, name, want):
+    global fallbacks
+    result = attempt(levels, main, name, want, "nodeset.sp", FALLBACKS[:1])
+    if result is None:
+        fallbacks += 1
+        result = attempt(levels, main, name, want, "nodeset.sp", FALLBACKS[1:])
+    if result is None:
+        write_nodeset(levels[0], "nodeset_here.sp")
+        result = attempt(levels, main, name, want, "nodeset_here.sp", FALLBACKS)
+    if result is None:
+        raise SpiceError(f"{name}: no operating point, with or without the fallbacks")
+    return result
+
+
+def write_nodeset(level, filename):
     """Find the sample's operating point with VIN at level, and keep it as a .nodeset file."""
-    simulate([level], "op\nprint all > op_nodes.txt\nlet op_done = 1\nprint op_done", "op",
-             ["op_done"], guess=False)
+    found = attempt([level], "op\nprint all > op_nodes.txt\nlet op_done = 1\nprint op_done", "op",
+                    ["op_done"], None, FALLBACKS + GUESS_FALLBACKS)
+    if found is None:
+        raise SpiceError(f"no operating point at VIN = {level} V, with or without the fallbacks")
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(folder, "op_nodes.txt")) as f:
         nodes = parse_figures(f.read())
     lines = [f".nodeset v({n})={v:.9g}" for n, v in nodes.items() if "#" not in n and n != "op_done"]
     if len(lines) < 50:
         raise SpiceError(f"the operating point gave only {len(lines)} node voltages")
-    with open(os.path.join(folder, NODESET), "w") as f:
+    with open(os.path.join(folder, filename), "w") as f:
         f.write("* the sample's operating point at VIN = %g V, a first guess for its runs\n" % level)
         f.write("\n".join(lines) + "\n")
 
@@ -124,7 +139,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     write_spiceinit(folder, os.environ["SIGNOFF_HEADER"])
 
-    write_nodeset(GAIN_POINTS[0])
+    write_nodeset(GAIN_POINTS[0], "nodeset.sp")
     # Gain: dummy cycle, then the four points.
     levels = [GAIN_POINTS[0]] + GAIN_POINTS
     want = [f"vres{k}" for k in range(1, 5)] + [f"d{k}" for k in range(1, 5)]
