@@ -104,7 +104,8 @@ Other targets:
     make layout | pex | model | datasheet   not built yet: they stop with a message
 
 `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints
-`signoff/pending`.
+`signoff/pending`. On a fresh clone of d3a22f5 its `make test` took 830 s on 8 cores (the limit
+is 60 minutes) and ended SIGNOFF OPEN.
 
 Benches are plain ngspice decks in `benches/` (the stage's bench fixture is
 `benches/fixtures/stage.sp`); the mismatch bench is `benches/mc.py`, which uses the helpers in
