@@ -16,12 +16,12 @@
 .subckt ladder VRLP VRLN VTH_HI VTH_LO VSS
 XR1 VRLP N1     VSS rppd w=3u l=10.5u   ; upper three units: 3/8 of the span
 XR2 N1   N2     VSS rppd w=3u l=10.5u   ; w = 3 um: tap sigma about 0.3 mV in the ss_cold samples
-XR3 N2   VTH_HI VSS rppd w=3u l=10.5u
+XR3 N2   VTH_HI VSS rppd w=3u l=10.5u  ; upper unit 3 of 3, ends at VTH_HI
 XR4 VTH_HI N3   VSS rppd w=3u l=10.5u   ; middle two units: 2/8, the 150 mV between the taps
-XR5 N3   VTH_LO VSS rppd w=3u l=10.5u
+XR5 N3   VTH_LO VSS rppd w=3u l=10.5u  ; middle unit 2 of 2, ends at VTH_LO
 XR6 VTH_LO N4   VSS rppd w=3u l=10.5u   ; lower three units: 3/8
-XR7 N4   N5     VSS rppd w=3u l=10.5u
-XR8 N5   VRLN   VSS rppd w=3u l=10.5u
+XR7 N4   N5     VSS rppd w=3u l=10.5u  ; lower unit 2 of 3
+XR8 N5   VRLN   VSS rppd w=3u l=10.5u  ; lower unit 3 of 3, to VRLN
 XCh VTH_HI VSS cap_cmim w=18u l=18u   ; 0.5 pF tap decoupling (see above)
-XCl VTH_LO VSS cap_cmim w=18u l=18u
+XCl VTH_LO VSS cap_cmim w=18u l=18u  ; 0.5 pF on VTH_LO, the same as on VTH_HI
 .ends ladder

@@ -14,8 +14,12 @@
 *   fu    = (gm22/gm21) gm1 / (2 pi Cc2)          ~ 155 MHz (130 MHz simulated on 3.9 pF)
 *   Ceq   = Cc2 gm21/gm22                         = 1.25 pF (gm1/(2 pi fu) = 1.5 pF simulated)
 *   p1    = 1 / (2 pi r1 Cc1 gm21 r21)            ~ 1.1 kHz (A, Miller on Cc1 across 2.1)
-*   z_C1  = 1 / (2 pi r21 Cc1)                    ~ 18 kHz (hand r21; tuned on p2 in the stage)
-*   p2    = 1 / (2 pi r22 A3 Cc2)                 ~ 35 kHz  (z_C1 = p2: r21 Cc1 = r22 A3 Cc2)
+*   z_C1  = 1 / (2 pi r21 Cc1)                    ~ 18 kHz
+*   p2    = 1 / (2 pi r22 A3 Cc2)                 ~ 35 kHz
+*   The hand rule z_C1 = p2 (r21 Cc1 = r22 A3 Cc2) gives Cc1 = 21 pF, which left a 0.4 mV slow tail
+*   in the stage; Cc1 = 46 pF was set on the stage's settle and residue benches at tt. Fitted at tt
+*   (docs/opamp.md): p1 1.6 kHz, doublet 24 kHz (zeros) / 32 kHz (poles), both complex through the
+*   N-keeper loop, a second doublet near 5.4 MHz, the rest above 390 MHz.
 *   p3    = gm3 / (2 pi CL)                       ~ 180 MHz, cancelled by Rf's zero:
 *   Rf    = (1 + CL/Cc2) / gm3                    ~ 0.9 kohm
 * Currents (tt): tail 160 + 2.1 90 + 2.2 78 + stage 3 430 = 0.76 mA (0.75 mA simulated).
@@ -32,9 +36,9 @@ XMc21 N   VBNC C21 VSS sg13_lv_nmos w=16u l=0.5u ng=2 ; cascode as in 2.2, so N 
 XMp21 N   VBP  VDD VDD sg13_lv_pmos w=84u l=1u ng=8   ; load: 2.2's 78 uA plus ~12 uA that XMx takes back
 XCc1  A   N   cap_cmim w=88u l=88u                    ; Cc1, 4 x 11.6 pF = 46 pF: z_C1 = p2 on the stage at tt
 *     (21 pF from the hand numbers left a 0.4 mV slow tail at 0.84 V; design notes)
-XCc1b A   N   cap_cmim w=88u l=88u
-XCc1c A   N   cap_cmim w=88u l=88u
-XCc1d A   N   cap_cmim w=88u l=88u
+XCc1b A   N   cap_cmim w=88u l=88u  ; Cc1 unit 2 of 4
+XCc1c A   N   cap_cmim w=88u l=88u  ; Cc1 unit 3 of 4
+XCc1d A   N   cap_cmim w=88u l=88u  ; Cc1 unit 4 of 4
 * --- N's DC keeper: a slow local loop that holds N on B (unity gain ~ 10 kHz, under z_C1 = p2).
 *     The signal at N equals that at B when z_C1 = p2, so the loop sees almost no signal and only
 *     takes out the DC mismatch of 2.1 against 2.2, which r21 alone turns into sigma ~ 0.17 V at N.
@@ -43,7 +47,7 @@ XMet  SE  VBP VDD VDD sg13_lv_pmos w=0.15u l=60u      ; error-amp tail, ~4 nA: g
 XMe1  E1  N   SE  SE  sg13_lv_pmos w=0.5u l=2u        ; error pair, N side; its offset (mV) is N's
 XMe2  E   B   SE  SE  sg13_lv_pmos w=0.5u l=2u        ; error pair, B side: N > B raises E
 XMel1 E1  E1  VSS VSS sg13_lv_nmos w=0.15u l=10u      ; mirror load
-XMel2 E   E1  VSS VSS sg13_lv_nmos w=0.15u l=10u
+XMel2 E   E1  VSS VSS sg13_lv_nmos w=0.15u l=10u  ; mirror load output, the twin of XMel1
 XCe   E   VSS cap_cmim w=58u l=58u                    ; 5 pF integrating capacitor
 XMx   N   E   VSS VSS sg13_lv_nmos w=6u l=6u          ; sinks ~12 uA from N; long L: low gm_x
 * --- stage 2.2: gain branch, output B

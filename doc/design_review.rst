@@ -34,7 +34,8 @@ Shown by: reading the plan. Its bench held VIN until 10 ns into P2, so no row co
 fault, and its comparators were allowed 3 ns. The own bench ``benches/case2_release.sp`` drives
 the upper comparator with VIN 1 mV from a 0.675 V threshold, released 0.5 ns after P1 falls at
 60 V/us. The comparators as built decide in 0.3 to 1.7 ns, and there even a copy that tracks the
-live VIN decided right (tt and ss_cold, down to 0.2 mV), so the wrong decision was not
+live VIN decided right (tt and ss_cold, down to 0.2 mV; hand runs with the overdrive edited, not
+committed), so the wrong decision was not
 reproduced in simulation: it needs a comparator near the plan's 3 ns budget.
 
 Fixed in: the comparators, which now track VIN (and their threshold) on small capacitors during

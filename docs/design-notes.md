@@ -35,6 +35,11 @@ still mixes with the doublet (complex pole and zero pairs in the AC fit).
 **P1 phase margin 42.7 deg at ff_hot (own budget 45).** Node A's pole (gm21 over C_A) with
 L = 1 um stage-2 drivers. Fix: drivers at L = 0.5 um: 56 to 75 deg over the corners.
 
+**Rf sized for the amplify load only.** Rf = (1 + CL/Cc2)/gm3 with CL = 3.9 pF is about
+0.8 kohm and gave the P1 loop too little lead; 1.3 to 1.9 kohm mended P1 but put Rf's zero below
+the amplify crossover (fu 180 MHz, Ceq 1.1 pF). Kept: about 0.9 kohm; the P1 margin came from the
+shorter stage-2 drivers instead (previous note).
+
 **Crossover at ss_hot 29 MHz (budget beta x fu >= 40 MHz).** Fix: tail 140 to 160 uA, pair
 80 to 100 um, Cc2 1.5 to 1.25 pF: 40.6 MHz at ss_hot, Ceq = gm1/(2 pi fu) = 1.5 pF at tt.
 

@@ -19,14 +19,15 @@ cap_cmim units.
 ## Figures (DR1, DR6)
 
 Operating point at tt, read by the op-amp's development deck (`@m` parameters, `signoff sim
---schematic`): gm1 = 1.23 mS, gm21 = gm22 = 0.95 mS, gm3 = 4.85 mS, tail 160 uA, ota and bias
-together 0.78 mA. From opamp_ol at tt (run of 2026-12-24, `signoff run signoff/mdac.toml`):
-fu = 129.9 MHz on the 3.9 pF amplify load, so Ceq = gm1/(2 pi fu) = 1.5 pF (noise budget
+--schematic` with a development configuration; the deck is not committed): gm1 = 1.23 mS, gm21 = gm22 = 0.95 mS, gm3 = 4.85 mS, tail 160 uA, ota and bias
+together 0.78 mA. From opamp_ol at tt (the CI run of d3a22f5 that the README's table names):
+fu = 129.7 MHz on the 3.9 pF amplify load, so Ceq = gm1/(2 pi fu) = 1.5 pF (noise budget
 >= 1.5 pF); Cc2 = 1.25 pF.
 
 Poles and zeros at tt, from a rational fit (5 poles, 4 zeros, rms log error 1e-5) of the
-open-loop response of the op-amp's development AC deck from 1 Hz to 20 MHz, Cc1 = 46 pF (ngspice
-`.pz` returns nothing with the kit's compiled device models):
+open-loop response of the op-amp's development AC deck (not committed) from 1 Hz to 20 MHz,
+Cc1 = 46 pF, run by hand on 2026-12-24 (ngspice `.pz` returns nothing with the kit's compiled
+device models):
 
 | | kHz |
 |---|---|
@@ -38,4 +39,4 @@ A is the dominant pole. The low doublet is not one clean real pair: the keeper l
 doublet_tail row (pending) measures what that leaves. A second doublet near 5.5 MHz (about 4 %
 apart) was found by the fit and not yet traced to its cause.
 
-Per corner (opamp_ol, loop, p1_loop, run of 2026-12-24): see the README's table of results.
+Per corner (opamp_ol, loop, p1_loop): the README's table of results, from the same CI run.

@@ -12,7 +12,7 @@ names another run. A row that is not met stands in `signoff/pending` with its re
 | DR3 | finite-gain error counted from VCM | opamp_ol vd_span_uv (row vd_span) | 11.1 to 23.4 uV against 60 uV | met |
 | DR4 | settling budgeted as a single pole | residue at every corner; settle bench | residue 0.033 (tt), 0.078 (ss_cold), 0.28 (ss_hot), 0.33 (ff_cold), 0.74 mV (ff_hot) | ff_hot pending |
 | DR5 | the doublet's spacing unbounded | settle bench (row doublet_tail) | 0.061 (ss_hot) to 0.67 mV (ff_hot) against 0.05 mV | pending at every corner |
-| DR6 | noise sized on the wrong capacitor | op-amp note: gm1, fu, Cc2 | gm1 1.23 mS, fu 129.9 MHz, Ceq = gm1/(2 pi fu) 1.5 pF, Cc2 1.25 pF (tt) | met; the noise row itself waits for the model |
+| DR6 | noise sized on the wrong capacitor | op-amp note: gm1, fu, Cc2 | gm1 1.23 mS, fu 129.7 MHz, Ceq = gm1/(2 pi fu) 1.5 pF, Cc2 1.25 pF (tt) | met; the noise row itself waits for the model |
 | DR7 | CMOS switches near threshold at 1.08 V, -40 C | switch_ron at every corner (rows ron_*) | VIN 757, Cf 233, VREFP 627, VCM 638, VREFN 507 ohm (worst corners) | met |
 | DR8 | the loop bench measured another loop | loop bench as described: ota, capdac and bias in P2, D = -1, 0, +1, OUT servoed to 0.24, 0.54, 0.84 V, load on its own source, Middlebrook probe at OUT | worst of three printed | met |
 | DR9 | no room for the model-match row | the model (not built yet) | none | pending (model) |
@@ -23,7 +23,8 @@ names another run. A row that is not met stands in `signoff/pending` with its re
 Notes on what was and was not shown:
 - Case 2: with the comparators as built (0.3 to 1.7 ns decisions), a copy that tracks the live
   VIN (TRK held on) also decided right in case2_release at tt and ss_cold, down to 0.2 mV of
-  overdrive; the fault therefore shows only for a comparator near the plan's 3 ns budget, which
+  overdrive (hand runs of the bench with its overdrive edited, through a development
+  configuration; not committed); the fault therefore shows only for a comparator near the plan's 3 ns budget, which
   no bench emulates. The fault in the plan's bench (VIN held 10 ns into P2) is fixed regardless.
 - Mismatch determinism: one sample's runs differ only in .param values; two runs with the same
   seed and different parameters gave identical drawn device currents, and different seeds gave
