@@ -1,6 +1,7 @@
-# bugle-mdac: make typ | corners | mc VDD=1.08 CORNER=slow | test   (layout, pex, model and
-# datasheet come later and stop with a message). Every simulation goes through signoff, which
-# supplies the kit's models and the cells listed in signoff/mdac.toml.
+# ------------------------------------------------------------------------------------------
+# Makefile
+# Simulation, layout and sign-off targets of bugle-mdac
+# ------------------------------------------------------------------------------------------
 
 CONFIG  := signoff/mdac.toml
 SIM     := signoff sim $(CONFIG)
@@ -14,7 +15,7 @@ corner_fast := ff_hot
 
 # Benches of the transistor rows and own benches.
 ROW_BENCHES := opamp_ol loop residue supply
-OWN_BENCHES := settle threshold_edge p1_loop switch_ron
+OWN_BENCHES := settle threshold_edge p1_loop switch_ron doublet startup phasegen_t cmp_t case2_release
 
 .PHONY: typ corners mc test pytest signoff layout pex model datasheet help
 
@@ -22,7 +23,9 @@ help:
 	@echo "make typ                      the whole stage on transistors at tt (residue, opamp_ol, loop, supply)"
 	@echo "make corners                  every bench at ss_cold, ss_hot, ff_cold, ff_hot"
 	@echo "make mc VDD=1.08 CORNER=slow  30 fixed-seed mismatch samples (CORNER: slow, typ or fast)"
-	@echo "make test                     pytest, then signoff run $(CONFIG)"
+	@echo "make layout                   the op-amp core's GDS from layout/ota.tcl into build/layout"
+	@echo "make pex                      layout, extraction and the core's opamp_ol bench"
+	@echo "make test                     pytest, layout, then signoff run on signoff/ota.toml and $(CONFIG)"
 
 typ:
 	@for b in residue opamp_ol loop supply; do \
@@ -41,13 +44,29 @@ mc:
 	  { echo "make mc: VDD '$(VDD)' is outside the specification's 1.08 to 1.32 V; give a value in that range"; exit 2; }
 	$(SIM) mc --corner $(corner_$(CORNER)) --samples 30 --at vdd=$(VDD)
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run, whatever the first one's verdict.
 signoff:
-	signoff run $(CONFIG)
+	@rc=0; signoff run signoff/ota.toml || rc=1; signoff run $(CONFIG) || rc=1; exit $$rc
 
-layout pex model datasheet:
-	@echo "make $@: not built yet (the op-amp core's layout, its extraction, the Python model and the datasheet are later work; see signoff/pending)"; exit 1
+# Op-amp core: GDS from layout/ota.tcl, with the rppd blocking layer that Magic leaves out.
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout:
+	mkdir -p build/layout && rm -f build/layout/ota_magic.gds build/layout/ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic.log 2>&1 < /dev/null
+	@! grep -i 'error' build/layout/magic.log
+	$(KLAYOUT_PY) layout/extblock.py build/layout/ota_magic.gds build/layout/ota.gds
+
+# Extraction, the core's bench and the stage's residue on the extracted core
+pex: layout
+	signoff extract signoff/ota.toml ota
+	signoff sim signoff/ota.toml opamp_ol --corner tt
+	$(SIM) residue --corner tt
+
+model datasheet:
+	@echo "make $@: not built yet (the Python model and the datasheet are later work; see signoff/pending)"; exit 1

@@ -1,27 +1,16 @@
-bugle-mdac comparator bench: cmp_n and cmp_p on the ladder, driven as the phase generator does
-* Architecture, section 2 (cmp_n, cmp_p, ladder rows) and section 6 (threshold budget).
-* The ladder hangs on its own pins through 50 ohms from 0.84 V and 0.24 V; cmp_n compares its
-* input vinh with VTH_HI, cmp_p its input vinl with VTH_LO. Each input comes through 50 ohms.
-* Phases of cycle k (period 100 ns, 10 MS/s), 100 ps edges, 50 % points:
-*   STROBE falls at k tper (reset, P1 starts), TRK (P1E) rises at k tper + 0.5 ns,
-*   TRK falls at k tper + 49.6 ns, STROBE rises at k tper + 50 ns (P1 falls, 0.4 ns later).
-* The input is held at the cycle's level during P1 and released 0.5 ns after the strobe edge:
-* it slews towards 0.25 V at 120 V/us (second review, issue 4 case 2), and comes back from
-* 0.25 V at the same rate at the start of the next P1.
-* 1. Threshold by bisection (one cycle a run, 14 steps over +-80 mV: 10 uV): thr_hi_err_mv and
-*    thr_lo_err_mv are the signed distances of the decision threshold from 0.615 V and 0.465 V
-*    (offset, tap error and kickback together), as the mc row counts them.
-* 2. A seven-cycle run about the measured thresholds: dummy (-50 mV), +5 mV, -5 mV, +0.1 mV,
-*    -0.1 mV, 0.84 V, 0.24 V. Prints the decision delay (STROBE to Q at VDD/2) at +-5 mV,
-*    the decided levels, the number of cycles whose Q is not a valid level (below 10 % or above
-*    90 % of VDD) 4 ns after P1 falls, the taps' errors at TRK falling, the largest tap
-*    disturbance and its settling time to 0.1 mV, and the comparators' current.
+bugle-mdac cmp_t bench
+* ------------------------------------------------------------------------------------------
+* cmp_t.sp
+* Comparator thresholds, delay and validity on the ladder
+* ------------------------------------------------------------------------------------------
 
 .param tper=100n
 .param odh=0 odl=0
 .param vslew=120e6 vrest=0.25 trel=0.5n
 .param seq=0
 
+* Supply, ladder and phases
+* TRK (P1E) is high from 0.5 to 49.6 ns of each 100 ns cycle, and STROBE rises at 50 ns.
 Vdd    vdd    0 {vdd}
 Vrlp   rlp_s  0 0.84
 Vrln   rln_s  0 0.24
@@ -33,27 +22,30 @@ Vstb   stb    0 pulse(0 {vdd} 49.95n 100p 100p 49.9n {tper})
 Vtrk   trk    0 pulse(0 {vdd} 0.45n 100p 100p 49.05n {tper})
 Vtrkb  trkb   0 pulse({vdd} 0 0.45n 100p 100p 49.05n {tper})
 
-* cycle index and time within the cycle (ns)
+* Input levels by cycle
+* seq = 0 is the bisection (threshold + overdrive). seq = 1: dummy, +5 mV, -5 mV, +0.1 mV,
+* -0.1 mV about the measured thresholds, then 0.84 and 0.24 V.
 Bk    kc   0 V={floor(time/tper)}
 Btc   tcyc 0 V={(time - tper*floor(time/tper))*1e9}
-* held level of the cycle: seq = 0 is the bisection run (level = threshold + overdrive);
-* seq = 1 is the seven-cycle run
 Blh   lvh  0 V={seq < 0.5 ? 0.615 + odh : (v(kc) < 0.5 ? 0.565 + odh : v(kc) < 1.5 ? 0.620 + odh : v(kc) < 2.5 ? 0.610 + odh : v(kc) < 3.5 ? 0.6151 + odh : v(kc) < 4.5 ? 0.6149 + odh : v(kc) < 5.5 ? 0.84 : 0.24)}
 Bll   lvl  0 V={seq < 0.5 ? 0.465 + odl : (v(kc) < 0.5 ? 0.415 + odl : v(kc) < 1.5 ? 0.470 + odl : v(kc) < 2.5 ? 0.460 + odl : v(kc) < 3.5 ? 0.4651 + odl : v(kc) < 4.5 ? 0.4649 + odl : v(kc) < 5.5 ? 0.84 : 0.24)}
-* the preceding stage: slews from 0.25 V to the level at the start of P1, holds it, and is
-* released trel after the strobe edge
+
+* Preceding stage
+* Slews from 0.25 V at 120 V/us in P1, and back 0.5 ns after the strobe edge.
 Bvh   vinh_s 0 V={vrest + (v(lvh) - vrest)*(v(tcyc) < 50 + trel*1e9 ? min(1, vslew*1e-9*v(tcyc)/max(1e-6, abs(v(lvh) - vrest))) : 1 - min(1, vslew*1e-9*(v(tcyc) - 50 - trel*1e9)/max(1e-6, abs(v(lvh) - vrest))))}
 Bvl   vinl_s 0 V={vrest + (v(lvl) - vrest)*(v(tcyc) < 50 + trel*1e9 ? min(1, vslew*1e-9*v(tcyc)/max(1e-6, abs(v(lvl) - vrest))) : 1 - min(1, vslew*1e-9*(v(tcyc) - 50 - trel*1e9)/max(1e-6, abs(v(lvl) - vrest))))}
 Rvh   vinh_s vinh 50
 Rvl   vinl_s vinl 50
 
-Xch   vinh vth_hi stb trk trkb qh vdd 0 cmp_n
-Xcl   vinl vth_lo stb trk trkb ql vdd 0 cmp_p
+* Comparators
+Xch   vinh vth_hi stb trk trkb qh doneh vdd 0 cmp_n
+Xcl   vinl vth_lo stb trk trkb ql donel vdd 0 cmp_p
 
 .control
 set num_threads=1
 let vddv = 0
-* ---------- 1. thresholds by bisection ----------
+
+* Thresholds by bisection, 14 steps over +-80 mV
 let lo_h = -0.08
 let hi_h = 0.08
 let lo_l = -0.08
@@ -68,6 +60,10 @@ while n < 14
   save v(qh) v(ql) v(vdd)
   tran 20p 56n
   let last = length(v(qh)) - 1
+  if time[last] lt 55.9n
+    echo "cmp_t: a bisection run stopped early, no figure"
+    quit 1
+  end
   let vh = v(vdd)[last]/2
   if v(qh)[last] gt vh
     let hi_h = mh
@@ -85,21 +81,33 @@ let thh = (lo_h + hi_h)/2
 let thl = (lo_l + hi_l)/2
 let thr_hi_err_mv = thh*1e3
 let thr_lo_err_mv = thl*1e3
+if max(abs(thh), abs(thl)) gt 79m
+  echo "cmp_t: a threshold lies outside the bisection range, no figure"
+  quit 1
+end
 print thr_hi_err_mv thr_lo_err_mv
 
-* ---------- 2. seven cycles about the measured thresholds ----------
+
+* Seven cycles about the measured thresholds
 set thhv = $&thh
 set thlv = $&thl
 alterparam odh = $&thh
 alterparam odl = $&thl
 alterparam seq = 1
 reset
-save v(qh) v(ql) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(trk) i(vdd)
+save v(qh) v(ql) v(doneh) v(donel) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(trk) i(vdd)
 tran 10p 700n
-linearize v(qh) v(ql) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(trk) i(vdd)
+if time[length(time) - 1] lt 699.9n
+  echo "cmp_t: the seven-cycle run stopped early, no figure"
+  quit 1
+end
+linearize v(qh) v(ql) v(doneh) v(donel) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(trk) i(vdd)
 let vddv = v(vdd)[100]
 let vh = vddv/2
-* decision delays at +-5 mV (cycles 1 and 2): Q crosses VDD/2 within 5 ns of the strobe edge
+
+* Decision delay at 5 mV
+* STROBE edge to DONE at VDD/2 in cycles 1 and 2, searched over 5 ns. The output latch is
+* cleared in P1, so Q moves only on a high decision, and DONE rises on either.
 let tdh1 = 99
 let tdh2 = 99
 let tdl1 = 99
@@ -113,12 +121,12 @@ while k < 3
   let tl = 99
   while j < i1
     if th > 98
-      if (v(qh)[j] - vh)*(v(qh)[j+1] - vh) <= 0
+      if (v(doneh)[j] - vh)*(v(doneh)[j+1] - vh) <= 0
         let th = (j - i0)*0.01
       end
     end
     if tl > 98
-      if (v(ql)[j] - vh)*(v(ql)[j+1] - vh) <= 0
+      if (v(donel)[j] - vh)*(v(donel)[j+1] - vh) <= 0
         let tl = (j - i0)*0.01
       end
     end
@@ -133,10 +141,17 @@ while k < 3
   end
   let k = k + 1
 end
+if max(max(tdh1, tdh2), max(tdl1, tdl2)) gt 98
+  echo "cmp_t: a comparator did not switch within 5 ns of the strobe, no figure"
+  quit 1
+end
 let tdec_hi_ns = max(tdh1, tdh2)
 let tdec_lo_ns = max(tdl1, tdl2)
 echo "cmp_n delay +5 mV $&tdh1 ns, -5 mV $&tdh2 ns; cmp_p delay +5 mV $&tdl1 ns, -5 mV $&tdl2 ns"
-* decided levels 4 ns after P1 falls (STROBE edge + 4 ns), each cycle
+
+* Valid levels 4 ns after P1 falls
+* Below 10 % or above 90 % of VDD at the strobe edge + 4 ns, with DONE high: a cleared latch
+* reads low before it has decided.
 let q_invalid = 0
 let k = 0
 while k < 7
@@ -144,6 +159,12 @@ while k < 7
   let qhv = v(qh)[i4]/vddv
   let qlv = v(ql)[i4]/vddv
   echo "cycle $&k Q(cmp_n)/VDD $&qhv Q(cmp_p)/VDD $&qlv"
+  if v(doneh)[i4] < vh
+    let qhv = 0.5
+  end
+  if v(donel)[i4] < vh
+    let qlv = 0.5
+  end
   if qhv > 0.1
     if qhv < 0.9
       let q_invalid = q_invalid + 1
@@ -156,7 +177,8 @@ while k < 7
   end
   let k = k + 1
 end
-* expected decisions: cycles 1, 3, 5 high; 0, 2, 4, 6 low (both comparators)
+
+* Wrong decisions
 compose wantv values 0 1 0 1 0 1 0
 let q_wrong = 0
 let k = 0
@@ -168,10 +190,11 @@ while k < 7
   let q_wrong = q_wrong + abs(gh - want) + abs(gl - want)
   let k = k + 1
 end
-* taps at TRK falling in cycle 2; then each cycle's largest tap disturbance in P1 and its
-* settling to 0.1 mV, counted from the later of TRK rising and the inputs' arrival (they slew
-* from 0.25 V at 120 V/us: 4.9 ns to 0.84 V, during which the pair couples them onto the taps)
-* (tap_settle_ns), and from TRK rising alone (tap_settle_trk_ns)
+
+* Taps
+* Errors at TRK falling in cycle 2, then each cycle's largest disturbance and its settling to
+* 0.1 mV. tap_settle_ns counts from the inputs' arrival, since the pair couples their 120 V/us
+* slew onto the taps; tap_settle_trk_ns counts from TRK rising.
 let ih = 2*10000 + 4960
 let vth_hi_err_mv = abs(v(vth_hi)[ih] - 0.615)*1e3
 let vth_lo_err_mv = abs(v(vth_lo)[ih] - 0.465)*1e3
@@ -222,7 +245,8 @@ while k < 7
   end
   let k = k + 1
 end
-* comparators' supply current, averaged over cycles 1 ... 6
+
+* Supply current, cycles 1 to 6
 let icmp_ua = -mean(i(vdd)[10000,69999])*1e6
 print tdec_hi_ns tdec_lo_ns q_invalid q_wrong vth_hi_err_mv vth_lo_err_mv tap_kick_mv tap_settle_ns tap_settle_trk_ns icmp_ua
 .endc

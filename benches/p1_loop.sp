@@ -1,27 +1,36 @@
-* p1_loop: the sample-phase (P1) loop gain of the op-amp, beta = 1
-* The capdac is held in P1 (P1 = P1E = 1, P2 = 0, complements driven): OUT is tied to SUM by the
-* top-plate switch, and Cs + Cf (3 pF) hang from SUM to VIN (50 ohms from 0.54 V). VSUM (INP)
-* 0.25 V through 50 ohms; references through 50 ohms. The next stage's load is disconnected in this
-* phase (its switch open, its plate parked at 0.54 V by its own closed switch).
-* The loop is cut between the ota's output (oa) and OUT by a Middlebrook double injection:
-*   Tv = -V(oa)/V(out),  Ti = -Ix/(Ix + Ipr),  T = (Tv Ti - 1)/(Tv + Ti + 2).
-* Figures: p1_pm_deg, p1_crossover_mhz.
+bugle-mdac p1_loop bench
+* ------------------------------------------------------------------------------------------
+* p1_loop.sp
+* Sample-phase loop gain, unity feedback
+* ------------------------------------------------------------------------------------------
+
+.include ../cells/mdac.sp
+
+* Op-amp and array in P1
+* The top-plate switch ties OUT to SUM, and Cs + Cf hang from SUM to VIN. The loop is cut
+* between the op-amp's output (oa) and OUT by a double injection.
 Vdd    vdd  0 {vdd}
 Ibias  0 ibias 10u
-Xbias  ibias vbp vbnc vdd 0 bias
-Xota   vsum sum oa vbp vbnc vdd 0 ota
+Xbias  ibias vbp vbpc vbo vbnc vdd 0 bias
+Xota   vsum sum oa vbp vbpc vbo vbnc vdd 0 ota
 Vpr    out oa dc 0 ac 1
 Ipr    0 out dc 0 ac 0
-Xdac   vin sum out vrefp vcm vrefn p1 p1b p1e p1eb p2 p2b dh dl vdd 0 capdac
-* P1 held: P1 = P1E = 1, P2 = 0; D = 0 (DL = 1)
-Vp1    p1   0 {vdd}
-Vp1b   p1b  0 0
-Vp1e   p1e  0 {vdd}
-Vp1eb  p1eb 0 0
-Vp2    p2   0 0
-Vp2b   p2b  0 {vdd}
-Vdh    dh   0 0
-Vdl    dl   0 {vdd}
+Xdac   vin sum out vrefp vcm vrefn p1 p1b p1e p1eb p2 p2b dh dl doneh donel vdd 0 capdac
+Xw     vin out sum vsum vrefp vcm vrefn 0 0 0 0 0 dh dl doneh donel vbp vbpc vbo vbnc 0 mdac_wires
+
+* P1 held, comparators in reset, D = 0
+Vp1    p1    0 {vdd}
+Vp1b   p1b   0 0
+Vp1e   p1e   0 {vdd}
+Vp1eb  p1eb  0 0
+Vp2    p2    0 0
+Vp2b   p2b   0 {vdd}
+Vdh    dh    0 0
+Vdl    dl    0 {vdd}
+Vdoneh doneh 0 0
+Vdonel donel 0 0
+
+* References, VIN and VSUM
 Vrefp  refp_s 0 0.84
 Vcm    vcm_s  0 0.54
 Vrefn  refn_s 0 0.24
@@ -32,7 +41,8 @@ Rcm    vcm_s  vcm   50
 Rrefn  refn_s vrefn 50
 Rvin   vin_s  vin   50
 Rsum   vsum_s vsum  50
-* next stage's load in this phase: sampling switch open, plate parked at 0.54 V
+
+* Next stage's load, its switch open and its plate parked
 Vnsum  nsum  0 0.25
 Vnpark npark 0 0.54
 XMs2n  out 0 bp 0 sg13_lv_nmos w=8u l=0.5u ng=4
@@ -43,14 +53,39 @@ XCa    nsum bp cap_cmim w=31.6u l=31.6u
 XCb    nsum bp cap_cmim w=31.6u l=31.6u
 
 .control
+
+* Voltage injection
+* Each run starts from a fresh plot, so a failed run leaves no frequency vector behind.
 alter vpr acmag = 1
 alter ipr acmag = 0
+setplot new
 ac dec 40 1k 3G
+let ran = 0
+if real(frequency[length(frequency) - 1]) ge 2.97e9
+  let ran = 1
+end
+if ran eq 0
+  echo "p1_loop: AC run failed, no figure"
+  quit 1
+end
 let tv = -v(oa)/v(out)
 set pv = $curplot
+
+* Current injection
 alter vpr acmag = 0
 alter ipr acmag = 1
+setplot new
 ac dec 40 1k 3G
+let ran = 0
+if real(frequency[length(frequency) - 1]) ge 2.97e9
+  let ran = 1
+end
+if ran eq 0
+  echo "p1_loop: AC run failed, no figure"
+  quit 1
+end
+
+* Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
 let ix = -i(vpr)
 let ti = -ix/(ix + 1)
 let tvv = {$pv}.tv

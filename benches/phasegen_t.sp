@@ -1,115 +1,303 @@
-phasegen_t: phase timing of phasegen driving the capdac, and the capdac decoder's timing
-* CLK as the stage bench gives it (0 ... VDD, 100 ps edges, 50 ohm; high = P1), the phases loading
-* the real capdac, the comparators' clock inputs as small capacitors. DH and DL emulate latched
-* comparators that decide 3 ns after P1 falls: cycle 0 D = 0, 1 D = +1, 2 D = -1, 3 D = 0.
-* Figures (50 % crossings; cycle 1 or 2):
-*   nonov12_ns   P1 falls -> P2 rises      nonov21_ns   P2 falls -> P1 rises     (0.5 ... 2 ns)
-*   p1e_lead_ns  P1E falls -> P1 falls (>= 0.3 ns); strobe_lag_ns P1E falls -> STROBE rises (> 0)
-*   p1_edge_ns, p2_edge_ns  10-90 % fall of P1, rise of P2 (< 0.2 ns)
-*   tconn_ns     P1 falls -> the selected DAC leg's gate turns on (latest of D = +1, -1, 0):
-*                must exceed the comparators' 3 ns; tdec_ns the same from P2 rising
-*   tbbm_ns      a leg's gate is off -> P1 rises (earliest of the three: > 0, break before make)
-*   glitch_mv    the largest excursion of an unselected leg's gate towards on, cycles 1 ... 3
-Vdd  vdd 0 {vdd}
-Vclk clk_s 0 pulse({vdd} 0 50n 100p 100p 49.9n 100n)
+* ------------------------------------------------------------------------------------------
+* phasegen_t.sp
+* Phases, comparator completion and DAC leg timing
+* ------------------------------------------------------------------------------------------
+
+.param tper=100n
+.param odh=0 odl=0 seq=0 fb=0
+.param vslew=120e6 vrest=0.25
+
+* Clock, references and OUT
+Vdd  vdd   0 {vdd}
+Vclk clk_s 0 pulse({vdd} 0 50n 100p 100p 49.9n {tper})
 Rclk clk_s clk 50
-Xpg clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 phasegen
-* two comparators' STROBE, TRK and TRKB inputs (cmp_n, cmp_p drafts): about 40, 10, 15 fF
-Cst strobe 0 40f
-Ctr p1e 0 10f
-Ctrb p1eb 0 15f
-* decisions, 3 ns after each P1 fall (50, 150, 250, 350 ns), 100 ps edges
-Vdh dh 0 pwl(0 0 153n 0 153.1n {vdd} 253n {vdd} 253.1n 0)
-Vdl dl 0 pwl(0 {vdd} 253n {vdd} 253.1n 0 353n 0 353.1n {vdd})
-* the capdac with its analog pins on sources through 50 ohm, OUT as an op-amp would hold it
-Vin vin_s 0 0.54
-Rin vin_s vin 50
-Vrp rp_s 0 0.84
-Rrp rp_s vrefp 50
-Vcm cm_s 0 0.54
-Rcm cm_s vcm 50
-Vrn rn_s 0 0.24
-Rrn rn_s vrefn 50
+Vrp  rp_s  0 0.84
+Rrp  rp_s  vrefp 50
+Vcm  cm_s  0 0.54
+Rcm  cm_s  vcm 50
+Vrn  rn_s  0 0.24
+Rrn  rn_s  vrefn 50
+Vrlp rlp_s 0 0.84
+Rrlp rlp_s vrlp 50
+Vrln rln_s 0 0.24
+Rrln rln_s vrln 50
 Vout out_s 0 0.54
 Rout out_s out 100
 Rsum sum 0 1e9
-Xdac vin sum out vrefp vcm vrefn p1 p1b p1e p1eb p2 p2b dh dl vdd 0 capdac
+
+* Input levels by cycle
+* seq = 0 is one cycle at each threshold plus odh, odl (bisection). seq = 1: 0.54 V, 5 mV either
+* side of each threshold, both ends, 0.1 mV either side of each measured threshold, 0.54 V.
+* seq = 2: 0.54, 0.84, 0.24, 0.54 V.
+Bk   kc  0 V={floor(time/tper)}
+Blv  lv  0 V={seq < 0.5 ? 0 : seq > 1.5 ? (v(kc) < 0.5 ? 0.54 : v(kc) < 1.5 ? 0.84 : v(kc) < 2.5 ? 0.24 : 0.54) : (v(kc) < 0.5 ? 0.54 : v(kc) < 1.5 ? 0.620 : v(kc) < 2.5 ? 0.610 : v(kc) < 3.5 ? 0.470 : v(kc) < 4.5 ? 0.460 : v(kc) < 5.5 ? 0.84 : v(kc) < 6.5 ? 0.24 : v(kc) < 7.5 ? 0.6151 + odh : v(kc) < 8.5 ? 0.6149 + odh : v(kc) < 9.5 ? 0.4651 + odl : v(kc) < 10.5 ? 0.4649 + odl : 0.54)}
+Blh  lvh 0 V={seq < 0.5 ? 0.615 + odh : v(lv)}
+Bll  lvl 0 V={seq < 0.5 ? 0.465 + odl : v(lv)}
+
+* Preceding stage
+* Heads for the level in P1, and 0.5 ns after P1 falls back towards 0.25 V at 120 V/us.
+Brel rel   0 V={(v(p1) < vdd/2) && (v(clk_s) < vdd/2) ? 1 : 0}
+Rrel rel   relrc 1k
+Crel relrc 0 0.72p
+Btgh tgh   0 V={v(relrc) > 0.5 ? vrest : v(lvh)}
+Btgl tgl   0 V={v(relrc) > 0.5 ? vrest : v(lvl)}
+Bfh  0 vfh I={1p*max(-vslew, min(vslew, (v(tgh) - v(vfh))/0.1n))}
+Bfl  0 vfl I={1p*max(-vslew, min(vslew, (v(tgl) - v(vfl))/0.1n))}
+Cfh  vfh   0 1p
+Cfl  vfl   0 1p
+Bvh  vinh_s 0 V={v(vfh)}
+Bvl  vinl_s 0 V={v(vfl)}
+Rvh  vinh_s vinh 50
+Rvl  vinl_s vinl 50
+
+* Stage
+* fb = 1 holds cmp_n's completion low: a comparator that never finishes.
+Xpg  clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 phasegen
+Xlad vrlp vrln vth_hi vth_lo 0 ladder
+Xch  vinh vth_hi strobe p1e p1eb dh doneh_c vdd 0 cmp_n
+Xcl  vinl vth_lo strobe p1e p1eb dl donel vdd 0 cmp_p
+Rdh  doneh_c doneh {fb > 0.5 ? 1e12 : 1m}
+Rdhg doneh   0     {fb > 0.5 ? 1 : 1e12}
+Xdac vinh sum out vrefp vcm vrefn p1 p1b p1e p1eb p2 p2b dh dl doneh donel vdd 0 capdac
+
+* Stage wire loads on the decisions
+Cw_dh    dh    0 15f
+Cw_dl    dl    0 15f
+Cw_doneh doneh 0 8f
+Cw_donel donel 0 8f
+
 .control
 set num_threads=1
-* rshunt: at -40 C the op point of the idle decoder returns NaN in PSP without it (1e12 ohm)
 option rshunt=1e12
-save p1 p1b p1e p1eb p2 p2b strobe vdd xdac.gpb xdac.gn xdac.gm
-tran 10p 420n
+
+* Thresholds by bisection, 10 steps over +-10 mV
+let lo_h = -0.01
+let hi_h = 0.01
+let lo_l = -0.01
+let hi_l = 0.01
+let n = 0
+while n < 10
+  let mh = (lo_h + hi_h)/2
+  let ml = (lo_l + hi_l)/2
+  alterparam odh = $&mh
+  alterparam odl = $&ml
+  reset
+  save v(dh) v(dl) v(vdd)
+  tran 50p 58n
+  let last = length(v(dh)) - 1
+  if time[last] lt 57.9n
+    echo "phasegen_t: a bisection run stopped early, no figure"
+    quit 1
+  end
+  let vh = v(vdd)[last]/2
+  if v(dh)[last] gt vh
+    let hi_h = mh
+  else
+    let lo_h = mh
+  end
+  if v(dl)[last] gt vh
+    let hi_l = ml
+  else
+    let lo_l = ml
+  end
+  let n = n + 1
+end
+let thh = (lo_h + hi_h)/2
+let thl = (lo_l + hi_l)/2
+let thr_hi_mv = thh*1e3
+let thr_lo_mv = thl*1e3
+echo "thresholds from 0.615 and 0.465 V: $&thr_hi_mv mV, $&thr_lo_mv mV"
+if max(abs(thh), abs(thl)) gt 9.9m
+  echo "phasegen_t: a threshold lies outside the bisection range, no figure"
+  quit 1
+end
+
+* Twelve cycles
+alterparam odh = $&thh
+alterparam odl = $&thl
+alterparam seq = 1
+reset
+save p1 p1e p2 strobe dh dl vdd xdac.gpb xdac.gm xdac.gn
+tran 50p 1210n
+if time[length(time) - 1] lt 1209.9n
+  echo "phasegen_t: the twelve-cycle run stopped early, no figure"
+  quit 1
+end
 let vd = v(vdd)[0]
 let vh = vd/2
 let v1 = 0.1*vd
 let v9 = 0.9*vd
-meas tran t_p1f  when v(p1)=vh fall=2
-meas tran t_p2r  when v(p2)=vh rise=2
-meas tran t_p2f  when v(p2)=vh fall=2
-meas tran t_p1r  when v(p1)=vh rise=2
-meas tran t_p1ef when v(p1e)=vh fall=2
-meas tran t_str  when v(strobe)=vh rise=2
-meas tran t_p1f1 when v(p1)=v9 fall=2
-meas tran t_p1f9 when v(p1)=v1 fall=2
-meas tran t_p2r1 when v(p2)=v1 rise=2
-meas tran t_p2r9 when v(p2)=v9 rise=2
-* decoder: cycle 1 (P2 150 ... 200 ns) D = +1, cycle 2 D = -1, cycle 3 D = 0
-meas tran t_p1f_c2 when v(p1)=vh fall=3
-meas tran t_p1f_c3 when v(p1)=vh fall=4
-meas tran t_p2r_c2 when v(p2)=vh rise=3
-meas tran t_p2r_c3 when v(p2)=vh rise=4
-meas tran t_p2f_c2 when v(p2)=vh fall=3
-meas tran t_p2f_c3 when v(p2)=vh fall=4
-meas tran t_p1r_c3 when v(p1)=vh rise=3
-meas tran t_p1r_c4 when v(p1)=vh rise=4
-meas tran t_gp_on  when v(xdac.gpb)=vh fall=1
-meas tran t_gp_off when v(xdac.gpb)=vh rise=1
-meas tran t_gn_on  when v(xdac.gn)=vh rise=1
-meas tran t_gn_off when v(xdac.gn)=vh fall=1
-meas tran t_gm_on  when v(xdac.gm)=vh rise=2
-meas tran t_gm_off when v(xdac.gm)=vh fall=2
-* off-gate excursions in each P2 (from 5 ns before it): GN, GM in cycle 1; GPB, GM in 2; GPB, GN in 3
-meas tran gn1 max v(xdac.gn)  from=145n to=199n
-meas tran gm1 max v(xdac.gm)  from=145n to=199n
-meas tran gp2 min v(xdac.gpb) from=245n to=299n
-meas tran gm2 max v(xdac.gm)  from=245n to=299n
-meas tran gp3 min v(xdac.gpb) from=345n to=399n
-meas tran gn3 max v(xdac.gn)  from=345n to=399n
-if t_p1f > 0 & t_p2r > 0 & t_p2f > 0 & t_p1r > 0 & t_p1ef > 0 & t_str > 0 & t_gp_on > 0 & t_gn_on > 0 & t_gm_on > 0 & t_gp_off > 0 & t_gn_off > 0 & t_gm_off > 0 & t_p1f_c3 > 0 & t_p1r_c4 > 0 & t_p2r9 > 0 & t_p1f9 > 0
-  let nonov12 = (t_p2r - t_p1f)*1e9
-  let nonov21 = (t_p1r - t_p2f)*1e9
-  let lead = (t_p1f - t_p1ef)*1e9
-  let slag = (t_str - t_p1ef)*1e9
-  let e1 = (t_p1f9 - t_p1f1)*1e9
-  let e2 = (t_p2r9 - t_p2r1)*1e9
-  let cp = t_gp_on - t_p1f
-  let cn = t_gn_on - t_p1f_c2
-  let cm = t_gm_on - t_p1f_c3
-  let tconn = max(cp, max(cn, cm))*1e9
-  let tconnmin = min(cp, min(cn, cm))*1e9
-  let dp = t_gp_on - t_p2r
-  let dn = t_gn_on - t_p2r_c2
-  let dm = t_gm_on - t_p2r_c3
-  let tdec = max(dp, max(dn, dm))*1e9
-  let bp = t_p1r - t_gp_off
-  let bn = t_p1r_c3 - t_gn_off
-  let bm = t_p1r_c4 - t_gm_off
-  let tbbm = min(bp, min(bn, bm))*1e9
-  let gl = max(max(gn1, gm1), max(max(vd - gp2, gm2), max(vd - gp3, gn3)))*1e3
-  echo "nonov12_ns = $&nonov12"
-  echo "nonov21_ns = $&nonov21"
-  echo "p1e_lead_ns = $&lead"
-  echo "strobe_lag_ns = $&slag"
-  echo "p1_edge_ns = $&e1"
-  echo "p2_edge_ns = $&e2"
-  echo "tconn_ns = $&tconn"
-  echo "tconn_min_ns = $&tconnmin"
-  echo "tdec_ns = $&tdec"
-  echo "tbbm_ns = $&tbbm"
-  echo "glitch_mv = $&gl"
-else
-  echo "phasegen_t: a timing measure failed; no figures"
+
+* Phases, cycle 1
+let t_p1f = -1
+let t_p2r = -1
+let t_p2f = -1
+let t_p1r = -1
+let t_p1ef = -1
+let t_str = -1
+let t_p1f1 = -1
+let t_p1f9 = -1
+let t_p2r1 = -1
+let t_p2r9 = -1
+meas tran t_p1f  when v(p1)=$&vh fall=2
+meas tran t_p2r  when v(p2)=$&vh rise=2
+meas tran t_p2f  when v(p2)=$&vh fall=2
+meas tran t_p1r  when v(p1)=$&vh rise=2
+meas tran t_p1ef when v(p1e)=$&vh fall=2
+meas tran t_str  when v(strobe)=$&vh rise=2
+meas tran t_p1f1 when v(p1)=$&v9 fall=2
+meas tran t_p1f9 when v(p1)=$&v1 fall=2
+meas tran t_p2r1 when v(p2)=$&v1 rise=2
+meas tran t_p2r9 when v(p2)=$&v9 rise=2
+let t_first = min(min(min(t_p1f, t_p2r), min(t_p2f, t_p1r)), min(min(t_p1ef, t_str), min(min(t_p1f1, t_p1f9), min(t_p2r1, t_p2r9))))
+if t_first lt 0
+  echo "phasegen_t: a phase edge is missing in cycle 1, no figure"
+  quit 1
 end
+let nonov12_ns = (t_p2r - t_p1f)*1e9
+let nonov21_ns = (t_p1r - t_p2f)*1e9
+let p1e_lead_ns = (t_p1f - t_p1ef)*1e9
+let strobe_lag_ns = (t_str - t_p1ef)*1e9
+let p1_edge_ns = (t_p1f9 - t_p1f1)*1e9
+let p2_edge_ns = (t_p2r9 - t_p2r1)*1e9
+
+* Legs, cycles 1 to 11
+* The decided leg is read from DH and DL at the end of P2. Its gate's crossing of VDD/2 gives
+* the connection time from P2 and from P1, and its opening before the next P1. Every other
+* leg's gate is watched from 5 ns into P1 to the end of P2. Each edge is cleared before it is
+* measured, so that a missed one stops the deck instead of repeating the last cycle's.
+compose dwant values 1 2 1 1 0 2 0 2 1 1 0 1
+let tdec_ns = 0
+let tdec_edge_ns = 0
+let tconn_ns = 0
+let tconn_min_ns = 99
+let tbbm_ns = 99
+let glitch_mv = 0
+let early_legs = 0
+let d_wrong = 0
+let k = 1
+while k < 12
+  let tk = k*100e-9
+  let ta = tk + 5e-9
+  let tb = tk + 45e-9
+  let te = tk + 99e-9
+  let tn = tk + 100e-9
+  let tf1 = -1
+  let tr2 = -1
+  let tr1 = -1
+  let ton = -1
+  let toff = -1
+  meas tran tf1 when v(p1)=$&vh fall=1 td=$&tb
+  meas tran tr2 when v(p2)=$&vh rise=1 td=$&tb
+  meas tran tr1 when v(p1)=$&vh rise=1 td=$&te
+  meas tran dhe find v(dh) at=$&te
+  meas tran dle find v(dl) at=$&te
+  meas tran gpmin min v(xdac.gpb) from=$&ta to=$&tn
+  meas tran gmmax max v(xdac.gm) from=$&ta to=$&tn
+  meas tran gnmax max v(xdac.gn) from=$&ta to=$&tn
+  let dk = (dhe gt vh) + (dle gt vh) - 1
+  if dk + 1 ne dwant[k]
+    let d_wrong = d_wrong + 1
+  end
+  if dk gt 0.5
+    meas tran ton when v(xdac.gpb)=$&vh fall=1 td=$&tb
+    meas tran toff when v(xdac.gpb)=$&vh rise=1 td=$&te
+    let gx = max(gmmax, gnmax)
+  end
+  if dk lt -0.5
+    meas tran ton when v(xdac.gn)=$&vh rise=1 td=$&tb
+    meas tran toff when v(xdac.gn)=$&vh fall=1 td=$&te
+    let gx = max(vd - gpmin, gmmax)
+  end
+  if abs(dk) lt 0.5
+    meas tran ton when v(xdac.gm)=$&vh rise=1 td=$&tb
+    meas tran toff when v(xdac.gm)=$&vh fall=1 td=$&te
+    let gx = max(vd - gpmin, gnmax)
+  end
+  if ton lt 0
+    echo "phasegen_t: no leg closed in cycle $&k, no figure"
+    quit 1
+  end
+  if min(min(tf1, tr2), min(tr1, toff)) lt 0
+    echo "phasegen_t: a phase or leg edge is missing in cycle $&k, no figure"
+    quit 1
+  end
+  if gx gt vh
+    let early_legs = early_legs + 1
+  end
+  let glitch_mv = max(glitch_mv, gx*1e3)
+  let dp2 = (ton - tr2)*1e9
+  let tdec_ns = max(tdec_ns, dp2)
+  if k gt 6
+    if k lt 11
+      let tdec_edge_ns = max(tdec_edge_ns, dp2)
+    end
+  end
+  let dp1 = (ton - tf1)*1e9
+  let tconn_ns = max(tconn_ns, dp1)
+  let tconn_min_ns = min(tconn_min_ns, dp1)
+  let tbbm_ns = min(tbbm_ns, (tr1 - toff)*1e9)
+  echo "cycle $&k D $&dk P2 to leg $&dp2 ns, other legs up to $&gx V"
+  let k = k + 1
+end
+
+echo "nonov12_ns = $&nonov12_ns"
+echo "nonov21_ns = $&nonov21_ns"
+echo "p1e_lead_ns = $&p1e_lead_ns"
+echo "strobe_lag_ns = $&strobe_lag_ns"
+echo "p1_edge_ns = $&p1_edge_ns"
+echo "p2_edge_ns = $&p2_edge_ns"
+echo "tdec_edge_ns = $&tdec_edge_ns"
+echo "tconn_ns = $&tconn_ns"
+echo "tconn_min_ns = $&tconn_min_ns"
+echo "tbbm_ns = $&tbbm_ns"
+echo "glitch_mv = $&glitch_mv"
+echo "early_legs = $&early_legs"
+echo "d_wrong = $&d_wrong"
+set tdec_cycles = "$&tdec_ns"
+
+* Fallback, cmp_n never done
+* Only the VCM leg may close, at the fallback delay. That is the decision in this case, so
+* its time counts in tdec_ns too.
+alterparam seq = 2
+alterparam fb = 1
+reset
+save p2 vdd xdac.gpb xdac.gm xdac.gn
+tran 50p 400n
+if time[length(time) - 1] lt 399.9n
+  echo "phasegen_t: the fallback run stopped early, no figure"
+  quit 1
+end
+let vd = v(vdd)[0]
+let vh = vd/2
+let t_fallback_ns = 0
+let fallback_wrong = 0
+let k = 1
+while k < 4
+  let tk = k*100e-9
+  let ta = tk + 5e-9
+  let tb = tk + 45e-9
+  let tn = tk + 100e-9
+  let tr2 = -1
+  let tfb = -1
+  meas tran tr2 when v(p2)=$&vh rise=1 td=$&tb
+  meas tran gpmin min v(xdac.gpb) from=$&ta to=$&tn
+  meas tran gnmax max v(xdac.gn) from=$&ta to=$&tn
+  meas tran gmmax max v(xdac.gm) from=$&ta to=$&tn
+  meas tran tfb when v(xdac.gm)=$&vh rise=1 td=$&tb
+  if min(tr2, tfb) lt 0
+    echo "phasegen_t: fallback left every leg open in cycle $&k, no figure"
+    quit 1
+  end
+  let t_fallback_ns = max(t_fallback_ns, (tfb - tr2)*1e9)
+  if max(vd - gpmin, gnmax) gt vh
+    let fallback_wrong = fallback_wrong + 1
+  end
+  let k = k + 1
+end
+let tdec_ns = max($tdec_cycles, t_fallback_ns)
+echo "t_fallback_ns = $&t_fallback_ns"
+echo "fallback_wrong = $&fallback_wrong"
+echo "tdec_ns = $&tdec_ns"
 .endc
 .end

@@ -1,18 +1,36 @@
-bugle-mdac supply bench: average VDD current of the whole stage at 10 MS/s
-* Architecture, section 7 (supply). A dummy cycle, then three cycles with VIN = 0.30, 0.54 and
-* 0.80 V (D = -1, 0, +1). idd_ma is the VDD source's average current over those three whole
-* cycles (100 ... 400 ns). The bench's own sources (references, VIN, CLK, the next stage's load on
-* its own supply) are not in it.
+bugle-mdac supply bench
+* ------------------------------------------------------------------------------------------
+* supply.sp
+* Average VDD current of the stage at 10 MS/s
+* ------------------------------------------------------------------------------------------
 
 .include fixtures/stage.sp
 .include ../cells/mdac.sp
+.param t0=150u
 
-Bvk vk 0 V={floor(time/tper) < 2 ? 0.30 : (floor(time/tper) < 3 ? 0.54 : 0.80)}
+* A dummy cycle, then VIN = 0.30, 0.54 and 0.80 V (D = -1, 0, +1)
+* The bench's own sources and the next stage's switches have supplies of their own.
+Bvk vk 0 V={floor((time - t0)/tper) < 2 ? 0.30 : (floor((time - t0)/tper) < 3 ? 0.54 : 0.80)}
 
 .control
 save i(vdd)
-tran 0.1n 400n
-meas tran iavg avg i(vdd) from=100n to=400n
+
+* Power-up, then four cycles
+* From 0 V with supply and bias ramped, as in the residue bench (DR12).
+tran 0.1n 150.4u 150u 5n uic
+
+* No figure unless the run reached its end
+let ran = 0
+if time[length(time) - 1] ge 150.3999u
+  let ran = 1
+end
+if ran eq 0
+  echo "supply: the transient stopped before 400 ns, no figure"
+  quit 1
+end
+
+* Three whole cycles
+meas tran iavg avg i(vdd) from=150.1u to=150.4u
 let idd_ma = abs(iavg)*1e3
 print idd_ma
 .endc

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# fit.py
+# Two-point gain fit and gain error
+# ------------------------------------------------------------------------------------------
 """Two-point gain fit of the residue transfer, with the offset removed.
 
 Within one segment of the 1.5-bit transfer (D fixed) the residue is a straight line,

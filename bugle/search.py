@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# search.py
+# Threshold search by bisection
+# ------------------------------------------------------------------------------------------
 """Threshold finder: bisection on a comparator's decision.
 
 decide(v) runs the circuit with the input held at v and returns True where the comparator

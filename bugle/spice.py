@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# spice.py
+# ngspice runner and figure parser
+# ------------------------------------------------------------------------------------------
 """Run one ngspice deck in batch mode and read the figures it prints.
 
 A deck prints figures as "name = number" lines. Any failure is an exception, never a value: a

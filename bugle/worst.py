@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# worst.py
+# Worst figure of a set
+# ------------------------------------------------------------------------------------------
 """Worst-case picker: of named figures, the one farthest from its ideal (largest magnitude).
 
 Figures bounded from above are printed as magnitudes, so the worst is the largest |value|. A

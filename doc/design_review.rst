@@ -1,45 +1,158 @@
-Second review of the plan: cases that held
-==========================================
+..
+   ------------------------------------------------------------------------------------------
+   design_review.rst
+   Review findings, their fixes and the runs that cover them
+   ------------------------------------------------------------------------------------------
 
-Cases found by a second reading of the plan and the specification. Both held for the plan as
-written, and the design was changed at their cause; what was simulated to show each is said
-below. No limit was eased. Each case is kept as a row or test of the project's own configuration.
+Design review table
+===================
 
-Case 1: no cascade zero from Cc1 on stage 2's own path
-------------------------------------------------------
+1. Findings
+-----------
 
-With Cc1 from the first stage's output A landing on stage 2's cascode node (or on its output B),
-the path from A to B has one zero only, in the right half-plane at +gm2/Cc1. The planned
-left-half-plane zero 1/(R2 Cc1) does not exist, so nothing cancels p2 and the loop has almost no
-phase margin at crossover.
+The table below holds every finding of the design review (DR1 to DR20) and the two cases of the
+second review. Severity is high where the finding breaks a row of the specification, medium where
+it breaks an own row or a margin, and low where it affects a figure that no row judges. Figures
+name their run: "CI" is the sign-off run that the README's table of results names (op-amp core
+extracted), and other runs give their command. A row that is not met stands in
+``signoff/pending`` with its reason.
 
-Shown by: ``tests/test_review_case1.py``, ngspice pole-zero analysis of linear models of stage 2.
-The plan's structure gives a single zero at +1e9 rad/s (= gm2/Cc1 of the model); the built one,
-with Cc1 closed around a second NMOS branch gated by A and the original branch driving B, gives
-the zero at -1/(r21 Cc1).
+.. list-table::
+   :header-rows: 1
+   :widths: 7 22 7 28 36
 
-Fixed in: the op-amp (stage 2 split into a compensation branch and a gain branch). Kept as rows:
-the loop bench's phase margin at every corner, and the settle bench's doublet tail.
+   * - Id
+     - Case
+     - Severity
+     - Fix
+     - Covered by, latest figure
+   * - DR1
+     - Stage 1's output pole left inside the loop
+     - High
+     - Cc1 spans stage 2 from A, so A carries the dominant pole and the cascade zero
+     - ``loop`` (row phase_margin) at every corner, CI
+   * - DR2
+     - The ladder's DC current through the reference feeds
+     - High
+     - The ladder has its own pins VRLP and VRLN
+     - ``residue`` feed currents (rows feed_refp, feed_vcm, feed_refn, feed_vsum), CI
+   * - DR3
+     - Finite-gain error counted from VCM, not from VSUM
+     - Medium
+     - Vd(OUT) held over the whole swing from VSUM
+     - ``opamp_ol`` (row vd_span), CI
+   * - DR4
+     - Settling budgeted as a single pole
+     - High
+     - Residue and doublet benches at every corner
+     - ``residue`` (rows residue_error, residue_typ), CI
+   * - DR5
+     - The doublet's spacing unbounded
+     - Medium
+     - Stage-2 loads cascoded, gm1 doubled, Cc1 and Cc2 set against A3 over corners and swing
+     - ``doublet`` (row doublet_tail), CI; pending where it misses
+   * - DR6
+     - Noise sized on the wrong capacitor
+     - Medium
+     - Cc2 and gm1 sized for Ceq = gm1/(2 pi fu)
+     - Op-amp note; the noise row waits for the model (next issue)
+   * - DR7
+     - CMOS switches near threshold at 1.08 V, -40 C
+     - High
+     - Long-channel NMOS, per-switch Ron budgets
+     - ``switch_ron`` (rows ron_vin to ron_refn), CI
+   * - DR8
+     - The loop bench measured another loop
+     - High
+     - Loop bench with capdac, bias and load as in P2, three output levels
+     - ``loop``, CI
+   * - DR9
+     - No room for the model-match row
+     - Medium
+     - Offset and gain curve measured for the model
+     - The model (next issue)
+   * - DR10
+     - Thresholds on the grid, untested first cycle, loose tolerance
+     - Medium
+     - 24 mV grid clear of thresholds, dummy cycle, RELTOL 1e-5; points at the measured thresholds
+     - ``threshold_edge`` (rows threshold_edge_residue, threshold_edge_valid), CI; the valid row
+       pending at the slow corners
+   * - DR11
+     - Residue misses at fast and hot corners and their crossings
+     - High
+     - DAC legs closed on the comparators' completion, so Cs's bottom plate no longer floats while
+       SUM is driven below ground; equal stage-2 loads; a separate, capacitor-held output-stage
+       bias line without series resistors
+     - ``residue`` at every corner, CI; crossings in the design notes
+   * - DR12
+     - No operating point at ff, 1.08 V, -40 C
+     - High
+     - Output latches cleared while the comparators track; stage benches start from power-up
+       instead of a DC operating point
+     - Every stage bench at every corner, CI; ``signoff sim ... --corner ff_cold --at vdd=1.08``
+   * - DR13
+     - Start-up set by the keeper's 4 nA integrator
+     - Medium
+     - Ce returns to a replica diode of the keeper's sink, so E starts near its level
+     - ``startup`` (row startup_time), CI
+   * - DR14
+     - A deck prints figures when its analysis fails
+     - High
+     - Each deck checks its run and its measures and prints no figure otherwise
+     - ``tests/test_deck_failure.py``
+   * - DR15
+     - DAC legs closed after a fixed delay
+     - Medium
+     - Legs close on both comparators' completion, with a fallback delay to the VCM leg
+     - ``phasegen_t`` (row dac_connection), CI
+   * - DR16
+     - No wire loads on the schematic
+     - Medium
+     - Estimated wire loads on every undrawn block; the drawn core runs extracted
+     - Every bench, CI
+   * - DR17
+     - Reference current outside the supply figure
+     - Low
+     - None needed for the rows
+     - The datasheet's reference-pin table (next issue)
+   * - DR18
+     - The keeper's start-up and bandwidth are tied
+     - Medium
+     - Preset of E (DR13) instead of a faster keeper; no boost on N - B
+     - ``startup``, CI
+   * - DR19
+     - Little room for more capacitance on node A
+     - High
+     - Cc1's top plate on A, net A short in the layout, Cc2 raised to 2.9 pF for the extracted
+       bottom-plate load on N
+     - ``p1_loop`` (row reset_phase_margin) extracted, CI
+   * - DR20
+     - The doublet_tail bench cannot see the doublet
+     - Medium
+     - The figure comes from a fitted loop gain at three output levels; leakage printed apart
+     - ``doublet`` (row doublet_tail), ``settle`` (row leak_phase), CI; ``tests/test_vfit.py``
+   * - Case 1
+     - Cc1 across stage 2's own path gives no cascade zero
+     - High
+     - Stage 2 split into a compensation branch and a gain branch
+     - ``tests/test_review_case1.py``; ``loop`` and ``doublet``, CI
+   * - Case 2
+     - Comparators deciding on a released VIN
+     - High
+     - Comparators track VIN on capacitors during P1E and decide on the held values
+     - ``case2_release`` (row decision_on_held_vin), CI
 
-Case 2: comparators deciding on a VIN that is no longer held
-------------------------------------------------------------
+2. Notes
+--------
 
-In a pipeline, the preceding stage holds VIN only during its own amplify phase, which ends with
-this stage's sampling phase, and starts slewing VIN towards 0.25 V within 0.5 to 2 ns. The
-comparators strobe as P1 falls and may take 3 ns, so an input near a threshold can be decided on a
-VIN that has already moved, and the residue then leaves the range. The plan's bench held VIN far
-into P2 and could not see it.
+Case 2 was not reproduced with the comparators as built: a copy tracking the live VIN decided
+right too, because the comparators decide in 0.3 to 2 ns. The fault needs a comparator near the
+plan's 3 ns budget, which no bench emulates. The bench's own fault (VIN held 10 ns into P2) is
+fixed regardless.
 
-Shown by: reading the plan. Its bench held VIN until 10 ns into P2, so no row could see the
-fault, and its comparators were allowed 3 ns. The own bench ``benches/case2_release.sp`` drives
-the upper comparator with VIN 1 mV from a 0.675 V threshold, released 0.5 ns after P1 falls at
-60 V/us. The comparators as built decide in 0.3 to 1.7 ns, and there even a copy that tracks the
-live VIN decided right (tt and ss_cold, down to 0.2 mV; hand runs with the overdrive edited, not
-committed), so the wrong decision was not
-reproduced in simulation: it needs a comparator near the plan's 3 ns budget.
-
-Fixed in: the comparators, which now track VIN (and their threshold) on small capacitors during
-P1E and decide on the held values; the bench fixture, which releases VIN 0.5 ns after the stage's
-own P1 falls and slews it towards 0.25 V, in every stage bench. Kept as rows: every residue,
-threshold and mismatch row runs with the released VIN, and the row decision_on_held_vin judges
-the comparator on the case itself at every corner.
+DR12 had two causes. The comparators' output latches held their state through P1, so the stage
+had three DC solutions. And with the reset switch's gate driven by the phase generator, ngspice's
+Newton, gmin and source stepping fail on the whole stage at several corners, where the same
+netlist with that gate tied to VDD converges at once. The latches are now cleared while the
+inputs track, and the stage benches start from 0 V with supply and bias ramped, holding P1 for
+150 us before the measured cycles.

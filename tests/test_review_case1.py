@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# test_review_case1.py
+# Second review case 1 on linear models
+# ------------------------------------------------------------------------------------------
 """Second review, case 1, on linear small-signal models of stage 2 (ideal transconductors).
 
 The plan landed Cc1 from A on stage 2's cascode node: the path A -> B then has its only zero in

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# test_search.py
+# Threshold search against known answers
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from bugle.search import BracketError, find_threshold, steps_for

@@ -1,3 +1,7 @@
+# ------------------------------------------------------------------------------------------
+# results_table.py
+# README results table from a sign-off run
+# ------------------------------------------------------------------------------------------
 """Print the README's table of results from a sign-off run's values (spec/values.csv).
 
 Usage: python3 tools/results_table.py build/signoff/mdac/spec/values.csv "RUN NAME"

@@ -1,4 +1,8 @@
 plan stage 2: Cc1 from A to the cascode node
+* ------------------------------------------------------------------------------------------
+* case1_cascode_node.sp
+* Stage 2 with Cc1 on the cascode node
+* ------------------------------------------------------------------------------------------
 * Second review, case 1: the plan's stage 2 (Cc1 from A to the cascode node S), as a linear
 * small-signal model with ideal transconductors. The zeros of V(B)/I(A) are what the test reads.
 Iin 0 a ac 1

@@ -1,4 +1,8 @@
 built stage 2: Cc1 closed around its own branch 2.1
+* ------------------------------------------------------------------------------------------
+* case1_split_stage2.sp
+* Stage 2 split into two branches
+* ------------------------------------------------------------------------------------------
 * Second review, case 1, the structure built: branch 2.1 (gm21, r21) carries Cc1 from A to N;
 * branch 2.2 drives B through the cascode. Expected zero: -1/(r21 Cc1) = -5e5 rad/s.
 Iin 0 a ac 1

@@ -1,0 +1,514 @@
+# ------------------------------------------------------------------------------------------
+# ota.tcl
+# Op-amp core layout from the kit's generators
+# ------------------------------------------------------------------------------------------
+
+units microns
+drc off
+snap internal
+set out build/layout
+file mkdir $out
+
+# ------------------------------------------------------------------------------------------
+# Devices, read from cells/ota.sp
+# ------------------------------------------------------------------------------------------
+proc microns {value} {
+    if {![regexp {^([-0-9.eE+]+)u$} $value -> number]} { error "ota.tcl: size $value is not in um" }
+    return [expr {double($number)}]
+}
+
+set netlist [file join [file dirname [info script]] .. cells ota.sp]
+set handle [open $netlist]
+set text [string map {"\n+" " "} [read $handle]]
+close $handle
+
+set devices {} ; set caps {} ; set resistor {} ; set ports {} ; set inside 0
+foreach line [split $text "\n"] {
+    set line [string trim [lindex [split $line ";"] 0]]
+    set word [string tolower [lindex $line 0]]
+    if {$word eq ".subckt" && [lindex $line 1] eq "ota"} { set ports [lrange $line 2 end] ; set inside 1 ; continue }
+    if {$word eq ".ends"} { set inside 0 }
+    if {!$inside || ![string match x* $word]} continue
+    set size [dict create ng 1]
+    foreach pair [lrange $line 3 end] {
+        if {[regexp {^(\w+)=(\S+)$} $pair -> key value]} { dict set size $key $value }
+    }
+    set name [lindex $line 0]
+    switch -- [lsearch -inline -regexp $line {^(sg13_lv_[np]mos|cap_cmim|rppd)$}] {
+        sg13_lv_pmos - sg13_lv_nmos {
+            lassign [lrange $line 1 4] d g s b
+            set type [string index [lindex $line 5] 8]
+            lappend devices $name $type $d $g $s $b [microns [dict get $size w]] [microns [dict get $size l]] [dict get $size ng]
+        }
+        cap_cmim {
+            lappend caps $name {*}[lrange $line 1 2] [microns [dict get $size w]] [microns [dict get $size l]]
+        }
+        rppd {
+            set resistor [list $name {*}[lrange $line 1 3] [microns [dict get $size w]] [microns [dict get $size l]]]
+        }
+        default { error "ota.tcl: $name is no device that this script draws" }
+    }
+}
+if {$ports eq "" || $resistor eq ""} { error "ota.tcl: no ota subcircuit with its resistor in $netlist" }
+
+# ------------------------------------------------------------------------------------------
+# Rows, bottom to top
+# ------------------------------------------------------------------------------------------
+# A finger is DEVICE+ (source left) or DEVICE- (drain left); d is a dummy. Shared rows abut
+# their fingers on common diffusion and tie a dummy to the strip beside it; island rows give
+# each finger its own diffusion and tie a dummy to the bulk. Buses run over the devices (in)
+# or under the row (below). Island rows face the two branches' drains away from each other.
+#   name     layout   buses  fingers
+set rows {
+    out_n    shared   in     {XM3+ XM3- XM3+ XM3- XM3+ XM3- XM3+ XM3-}
+    casc     island   in     {d XMc21- XMc22+ XMc22- XMc21+ XMc22+ XMc21+ XMc21- XMc22- d}
+    driver   island   in     {d XM21- XM22+ XM22- XM21+ d}
+    mirror   island   in     {d XMm1- XMm2+ XMm2- XMm1+ XMm2+ XMm1+ XMm1- XMm2- d}
+    pair_lo  shared   in     {d XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- d}
+    pair_hi  shared   in     {d XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- d}
+    tail     shared   in     {XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt-}
+    loads    shared   in     {d XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- d}
+    loads_c  island   in     {d XMq21- XMq22+ XMq22- XMq21+ XMq22+ XMq21+ XMq21- XMq22+ XMq22- XMq21+ XMq21- XMq22- XMq21- XMq22+ XMq22- XMq21+ d}
+    k_pair   shared   below  {XMe2- XMe1+}
+    k_load   shared   below  {XMel1- XMel2+}
+    k_tail   shared   below  {XMet+}
+    k_pk     shared   below  {XMpk+}
+    k_x      shared   below  {XMx+}
+    k_xr     shared   below  {XMxr+}
+    k_pr     shared   below  {XMpr+}
+    out_p    shared   in     {XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+}
+}
+
+# ------------------------------------------------------------------------------------------
+# Trunks: one vertical Metal4 line a net, x in um
+# ------------------------------------------------------------------------------------------
+set trunk_x {
+    INP  -16.5   INN  -15.0   XR   -13.5   E1   -12.0   SE   -10.5   E    -9.0
+    C21  -7.5    C22  -6.0    D1   -4.5    S    -3.0    A    -1.5    N     0.0
+    VBNC  1.5    R     3.0    B     4.5    VBP   6.0    VBPC  7.5    VBO   9.0
+    OUT  10.5    VSS  12.0    VDD  13.5    P21  15.0    P22  16.5
+}
+
+# ------------------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------------------
+proc snap {v} { return [expr {round($v / 0.005) * 0.005}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Via from metal n1 up to metal n2, with square landing pads; one cut a level.
+proc stack {x y n1 n2} {
+    for {set n $n1} {$n < $n2} {incr n} {
+        set lower [expr {$n == 5 ? 0.41 : 0.2}]
+        set upper [expr {$n == 5 ? 0.85 : 0.2}]
+        set cut   [expr {$n == 5 ? 0.31 : 0.1}]
+        rect m$n [expr {$x - $lower}] [expr {$y - $lower}] [expr {$x + $lower}] [expr {$y + $lower}]
+        rect m[expr {$n + 1}] [expr {$x - $upper}] [expr {$y - $upper}] [expr {$x + $upper}] [expr {$y + $upper}]
+        rect via$n [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+    }
+}
+
+# Via1 on a gate contact: Metal1 kept short so that it clears the strips beside it.
+proc gate_via {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Heights at which each net meets its trunk
+array set reach {}
+proc reach_trunk {net y} {
+    global reach
+    lappend reach($net) $y
+}
+
+proc trunk {net} { global trunk_x ; return [dict get $trunk_x $net] }
+
+# Bus order in a row: the high-impedance drains at the two edges, supplies and sources between
+set bus_rank {A N VSS VDD S C21 P21 D1 C22 P22 B}
+proc by_rank {a b} {
+    global bus_rank
+    set ra [lsearch $bus_rank $a] ; set rb [lsearch $bus_rank $b]
+    if {$ra < 0} { set ra 99 }
+    if {$rb < 0} { set rb 99 }
+    return [expr {$ra - $rb}]
+}
+
+# ------------------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------------------
+cellname create ota
+load ota
+array set dev {}
+foreach {name type d g s b w l ng} $devices {
+    set dev($name) [dict create type $type d $d g $g s $s b $b w $w l $l ng $ng]
+}
+
+# Fingers drawn for each device, over all rows
+array set fingers {}
+foreach {row layout buses list} $rows {
+    foreach f $list {
+        if {$f eq "d"} continue
+        set name [string range $f 0 end-1]
+        incr fingers($name)
+    }
+}
+foreach name [array names dev] {
+    if {![info exists fingers($name)]} { error "ota.tcl: $name is in no row" }
+}
+
+# ------------------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------------------
+set row_gap 1.2
+set bus_w   0.6
+set bus_p   1.2
+set ytop    0.0
+set col_x1  0.0
+set col_x2  0.0
+foreach {net x} $trunk_x { set col_x1 [expr {min($col_x1, $x)}] ; set col_x2 [expr {max($col_x2, $x)}] }
+
+foreach {row layout buses list} $rows {
+    # finger width, length and kind from the devices of the row
+    set w {} ; set l {} ; set kind {}
+    foreach f $list {
+        if {$f eq "d"} continue
+        set name [string range $f 0 end-1]
+        set fw [expr {[dict get $dev($name) w] / double($fingers($name))}]
+        if {$w eq ""} {
+            set w $fw ; set l [expr {double([dict get $dev($name) l])}] ; set kind [dict get $dev($name) type]
+            set bulk [dict get $dev($name) b]
+        } elseif {abs($w - $fw) > 1e-6 || $l != double([dict get $dev($name) l])} {
+            error "ota.tcl: row $row mixes finger sizes ($name)"
+        }
+    }
+    set w [snap $w]
+    set nf [llength $list]
+    set shared [expr {$layout eq "shared"}]
+    set device [expr {$kind eq "p" ? "sg13_lv_pmos" : "sg13_lv_nmos"}]
+    set joined [expr {$l < 0.5}]
+    set params [list doports 0 w $w l $l nf $nf guard 1 viasrc 100 viadrn 100 doverlap $shared]
+    if {$joined} {
+        lappend params viagate 100 conn_gates 1
+    } else {
+        lappend params viagate 0 conn_gates 0
+    }
+    # A narrow finger's dogbone contact sits too close to a full-length gate contact.
+    if {$w < 0.3} { lappend params polycov 90 }
+    set cell [magic::gencell_makecell sg13g2::$device {*}$params]
+    load $cell
+    lassign [property FIXED_BBOX] gx1 gy1 gx2 gy2
+    load ota
+    set hx $gx2
+    set hy $gy2
+
+    # strip and finger positions about the cell's centre
+    set g2d [expr {$w < 0.3 ? 0.22 : 0.19}]
+    set fwid [expr {$l + 2 * $g2d + 0.3}]
+    set dx [expr {$shared ? $l + 2 * $g2d : $fwid + 0.21}]
+    set fx {} ; set sx {} ; set snet {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend fx [expr {($i - ($nf - 1) / 2.0) * $dx}]
+    }
+
+    # strip nets
+    set left {} ; set right {} ; set gate {}
+    foreach f $list {
+        if {$f eq "d"} {
+            lappend left {} ; lappend right {} ; lappend gate {}
+            continue
+        }
+        set name [string range $f 0 end-1]
+        set d [dict get $dev($name) d] ; set s [dict get $dev($name) s]
+        if {[string index $f end] eq "+"} {
+            lappend left $s ; lappend right $d
+        } else {
+            lappend left $d ; lappend right $s
+        }
+        lappend gate [dict get $dev($name) g]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        if {[lindex $list $i] ne "d"} continue
+        if {$shared} {
+            set tie [expr {$i == 0 ? [lindex $left 1] : [lindex $right end-1]}]
+        } else {
+            set tie $bulk
+        }
+        lset left $i $tie ; lset right $i $tie ; lset gate $i "dummy:$tie"
+    }
+    if {$shared} {
+        for {set i 0} {$i <= $nf} {incr i} {
+            lappend sx [expr {($i - $nf / 2.0) * $dx}]
+            set a [expr {$i > 0 ? [lindex $right [expr {$i - 1}]] : [lindex $left 0]}]
+            set b [expr {$i < $nf ? [lindex $left $i] : $a}]
+            if {$a ne $b} { error "ota.tcl: row $row strip $i joins $a and $b" }
+            lappend snet $a
+        }
+    } else {
+        for {set i 0} {$i < $nf} {incr i} {
+            set c [lindex $fx $i]
+            lappend sx [expr {$c - $l / 2 - $g2d}] [expr {$c + $l / 2 + $g2d}]
+            lappend snet [lindex $left $i] [lindex $right $i]
+        }
+    }
+
+    # buses: source and drain nets, then the bulk
+    set busnets {}
+    foreach n $snet { if {[lsearch $busnets $n] < 0} { lappend busnets $n } }
+    if {[lsearch $busnets $bulk] < 0} { lappend busnets $bulk }
+    set busnets [lsort -command by_rank $busnets]
+    set nb [llength $busnets]
+    set gnets {}
+    foreach g $gate { if {![string match dummy:* $g] && [lsearch $gnets $g] < 0} { lappend gnets $g } }
+
+    # vertical extent and placement
+    set below [expr {$buses eq "below" ? $nb * $bus_p + 0.6 : 0.6}]
+    set above [expr {0.6 + [llength $gnets] * $bus_p}]
+    set yc [expr {$ytop + $row_gap + $hy + $below}]
+    set ytop [expr {$yc + $hy + $above}]
+    set yc [snap $yc]
+    getcell $cell child 0 0 parent 0um ${yc}um
+    identify $row
+    set col_x1 [expr {min($col_x1, -$hx)}] ; set col_x2 [expr {max($col_x2, $hx)}]
+
+    # bus heights
+    set k 0
+    foreach n $busnets {
+        if {$buses eq "in"} {
+            set span [expr {($nb - 1) * $bus_p}]
+            if {$span > $w - 1.2} { error "ota.tcl: row $row has no room for $nb buses" }
+            set by [expr {$yc - $span / 2 + $k * $bus_p}]
+        } else {
+            set by [expr {$yc - $hy - 0.9 - $k * $bus_p}]
+        }
+        set bus_y($n) [snap $by]
+        set bus_x1($n) [trunk $n] ; set bus_x2($n) [trunk $n]
+        incr k
+    }
+
+    # strips down to their buses; a dogbone contact gets Metal1 up to the minimum area
+    foreach x $sx n $snet {
+        if {$w < 0.3} { rect m1 [expr {$x - 0.15}] [expr {$yc - 0.17}] [expr {$x + 0.15}] [expr {$yc + 0.17}] }
+        set by $bus_y($n)
+        if {$buses eq "below"} { rect m2 [expr {$x - 0.1}] $yc [expr {$x + 0.1}] $by }
+        rect m2 [expr {$x - 0.1}] [expr {$by - 0.2}] [expr {$x + 0.1}] [expr {$by + 0.2}]
+        rect via2 [expr {$x - 0.1}] [expr {$by - 0.1}] [expr {$x + 0.1}] [expr {$by + 0.1}]
+        set bus_x1($n) [expr {min($bus_x1($n), $x)}]
+        set bus_x2($n) [expr {max($bus_x2($n), $x)}]
+    }
+
+    # bulk: from outside the ring's lower left corner down or up to its bus
+    set rx [expr {-$hx - 0.5}]
+    set ry [expr {$yc - $hy}]
+    rect m1 [expr {-$hx}] [expr {$ry - 0.2}] $rx [expr {$ry + 0.2}]
+    stack $rx $ry 1 2
+    rect m2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] $bus_y($bulk)
+    stack $rx $bus_y($bulk) 2 3
+    set bus_x1($bulk) [expr {min($bus_x1($bulk), $rx)}]
+
+    foreach n $busnets {
+        rect m3 [expr {$bus_x1($n) - 0.3}] [expr {$bus_y($n) - $bus_w / 2}] \
+            [expr {$bus_x2($n) + 0.3}] [expr {$bus_y($n) + $bus_w / 2}]
+        stack [trunk $n] $bus_y($n) 3 4
+        reach_trunk $n $bus_y($n)
+    }
+
+    # gates: first net on Metal2, second on Metal3, each above the row
+    set pad_y [expr {$yc + $hy - 0.37}]
+    if {!$joined && $l < 0.6} {
+        # short gate contacts get Metal1 up to the minimum area
+        foreach x $fx {
+            foreach y [list $pad_y [expr {2 * $yc - $pad_y}]] {
+                rect m1 [expr {$x - $l / 2 + 0.02}] [expr {$y - 0.105}] [expr {$x + $l / 2 - 0.02}] [expr {$y + 0.105}]
+            }
+        }
+    }
+    if {[llength $gnets] > 1} {
+        set xt [trunk [lindex $gnets 0]]
+        foreach x $fx g $gate {
+            if {$g eq [lindex $gnets 1] && abs($x - $xt) < 0.8} {
+                error "ota.tcl: row $row, trunk [lindex $gnets 0] meets a [lindex $gnets 1] gate"
+            }
+        }
+    }
+    set level 0
+    foreach gn $gnets {
+        set gy [snap [expr {$yc + $hy + 0.9 + $level * $bus_p}]]
+        set layer [expr {$level == 0 ? "m2" : "m3"}]
+        set x1 [trunk $gn] ; set x2 $x1
+        foreach x $fx g $gate {
+            if {$g ne $gn} continue
+            if {$joined} {
+                # the generator's gate bar, reached at the first finger
+                rect m2 [expr {$x - 0.1}] $pad_y [expr {$x + 0.1}] $gy
+            } else {
+                gate_via $x $pad_y
+                if {$level == 0} {
+                    rect m2 [expr {$x - 0.1}] $pad_y [expr {$x + 0.1}] $gy
+                } else {
+                    rect m2 [expr {$x - 0.1}] [expr {$pad_y - 0.145}] [expr {$x + 0.1}] [expr {$pad_y + 0.6}]
+                    rect via2 [expr {$x - 0.1}] [expr {$pad_y - 0.1}] [expr {$x + 0.1}] [expr {$pad_y + 0.1}]
+                    rect m3 [expr {$x - 0.15}] [expr {$pad_y - 0.1}] [expr {$x + 0.15}] $gy
+                }
+            }
+            set x1 [expr {min($x1, $x)}] ; set x2 [expr {max($x2, $x)}]
+            if {$joined} break
+        }
+        rect $layer [expr {$x1 - 0.3}] [expr {$gy - 0.3}] [expr {$x2 + 0.3}] [expr {$gy + 0.3}]
+        if {$level == 0} {
+            stack [trunk $gn] $gy 2 4
+        } else {
+            stack [trunk $gn] $gy 3 4
+        }
+        reach_trunk $gn $gy
+        incr level
+    }
+
+    # dummy gates: tied to the outer strip of their own finger
+    for {set i 0} {$i < $nf} {incr i} {
+        if {[lindex $list $i] ne "d"} continue
+        set x [lindex $fx $i]
+        set outer [expr {$i == 0 ? [lindex $sx 0] : [lindex $sx end]}]
+        gate_via $x $pad_y
+        rect m2 $x [expr {$pad_y - 0.145}] $outer [expr {$pad_y + 0.145}]
+        rect m2 [expr {$outer - 0.1}] $yc [expr {$outer + 0.1}] [expr {$pad_y + 0.145}]
+    }
+    array unset bus_y ; array unset bus_x1 ; array unset bus_x2
+}
+
+# ------------------------------------------------------------------------------------------
+# Nulling resistor, above the rows
+# ------------------------------------------------------------------------------------------
+lassign $resistor name plus minus bulk w l
+set cell [magic::gencell_makecell sg13g2::rppd doports 0 w $w l $l bar 0]
+load $cell
+lassign [property FIXED_BBOX] gx1 gy1 gx2 gy2
+load ota
+set yc [snap [expr {$ytop + $row_gap + $gy2 + $bus_p + 0.6}]]
+getcell $cell child 0 0 parent 0um ${yc}um
+identify $name
+set ytop [expr {$yc + $gy2 + 0.6}]
+foreach net [list $plus $minus] y [list [expr {$yc + $l / 2 + 0.24}] [expr {$yc - $l / 2 - 0.24}]] {
+    stack 0 $y 2 3
+    rect m3 -0.3 [expr {$y - 0.3}] [expr {[trunk $net] + 0.3}] [expr {$y + 0.3}]
+    stack [trunk $net] $y 3 4
+    reach_trunk $net $y
+}
+set rx [expr {-$gx2}]
+set by [expr {$yc - $gy2 - 0.9}]
+stack $rx [expr {$yc - $gy2}] 1 2
+rect m2 [expr {$rx - 0.1}] [expr {$yc - $gy2}] [expr {$rx + 0.1}] $by
+stack $rx $by 2 3
+rect m3 [expr {$rx - 0.3}] [expr {$by - 0.3}] [expr {[trunk $bulk] + 0.3}] [expr {$by + 0.3}]
+stack [trunk $bulk] $by 3 4
+reach_trunk $bulk $by
+
+# ------------------------------------------------------------------------------------------
+# Capacitors: Cc1 and Ce right of the rows, Cc2 left of them
+# ------------------------------------------------------------------------------------------
+# Straps reach each plate from its trunk: bottom plates (Metal5) straight through Via4,
+# top plates on TopMetal1 through Via4 and TopVia1.
+proc plate {net layer y x_end} {
+    set x [trunk $net]
+    if {$layer eq "m5"} {
+        stack $x $y 4 5
+    } else {
+        stack $x $y 4 6
+    }
+    rect $layer $x [expr {$y - 1.0}] $x_end [expr {$y + 1.0}]
+    reach_trunk $net $y
+}
+
+array set cap {}
+foreach {name top bottom w l} $caps {
+    set cap($name) [list $top $bottom $w $l]
+}
+
+# Grid slots, column and level from the rows outwards. Ce takes the slot beside the rows
+# above Cc1, so that its straps cross no Cc1 plate.
+#   name    column  level
+set slots {
+    XCc1a   0       0
+    XCc1b   0       1
+    XCc1c   1       0
+    XCc1d   1       1
+    XCc1e   1       2
+    XCc1f   2       0
+    XCe     0       2
+}
+set pitch 74.2
+set x0 [expr {$col_x2 + 5 + 0.6 + ($pitch - 2.2) / 2}]
+set y0 [expr {0.6 + ($pitch - 2.2) / 2}]
+array set slot {}
+foreach {name column level} $slots { set slot($column,$level) $name }
+foreach name [array names cap] {
+    if {$name ne "XCc2" && [lsearch -exact $slots $name] < 0} { error "ota.tcl: $name has no place" }
+}
+
+foreach {name column level} $slots {
+    lassign $cap($name) top bottom w l
+    if {$w > $pitch - 2.2 || $l > $pitch - 2.2} { error "ota.tcl: $name is larger than its slot" }
+    set cx [snap [expr {$x0 + $column * $pitch}]]
+    set cy [snap [expr {$y0 + $level * $pitch}]]
+    set cell [magic::gencell_makecell sg13g2::cap_cmim doports 0 w $w l $l wmax 0 lmax 0]
+    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    identify $name
+    set below [expr {$level > 0 ? "$column,[expr {$level - 1}]" : ""}]
+    set left [expr {$column > 0 ? "[expr {$column - 1}],$level" : ""}]
+    foreach next [list $below $left] side {below left} {
+        if {$next eq "" || ![info exists slot($next)]} continue
+        if {[lrange $cap($slot($next)) 0 1] ne [list $top $bottom]} continue
+        foreach layer {m5 m6} {
+            if {$side eq "below"} {
+                rect $layer [expr {$cx - 5}] [expr {$cy - $pitch}] [expr {$cx + 5}] $cy
+            } else {
+                rect $layer [expr {$cx - $pitch}] [expr {$cy - 5}] $cx [expr {$cy + 5}]
+            }
+        }
+    }
+    if {$name eq "XCe"} {
+        plate $top m6 [expr {$cy + $l / 4}] $cx
+        plate $bottom m5 [expr {$cy - $l / 4}] [expr {$cx - $w / 2}]
+    }
+}
+
+# Cc1 reached at the middle of net A, so that A's trunk stays short
+set ya [lsort -real $reach(A)]
+set ya [snap [expr {([lindex $ya 0] + [lindex $ya end]) / 2}]]
+if {$ya > $y0 + $pitch * 1.5} { error "ota.tcl: net A meets no Cc1 unit at $ya um" }
+lassign $cap(XCc1a) top bottom w l
+plate $top m6 $ya $x0
+plate $bottom m5 [expr {$ya - 6}] [expr {$x0 - $w / 2}]
+
+# Cc2, left of the rows
+lassign $cap(XCc2) top bottom w l
+set cx [snap [expr {$col_x1 - 5 - 0.6 - $w / 2}]]
+set cy [snap [expr {0.6 + $l / 2}]]
+set cell [magic::gencell_makecell sg13g2::cap_cmim doports 0 w $w l $l wmax 0 lmax 0]
+getcell $cell child 0 0 parent ${cx}um ${cy}um
+identify XCc2
+plate $top m6 [expr {$cy + $l / 4}] $cx
+plate $bottom m5 [expr {$cy - $l / 4}] [expr {$cx + $w / 2}]
+
+# ------------------------------------------------------------------------------------------
+# Trunks and port labels
+# ------------------------------------------------------------------------------------------
+foreach net [array names reach] {
+    set ys [lsort -real $reach($net)]
+    set x [trunk $net]
+    rect m4 [expr {$x - 0.3}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.3}] [expr {[lindex $ys end] + 0.3}]
+}
+foreach net $ports {
+    set ys [lsort -real $reach($net)]
+    set x [trunk $net]
+    box values [snap [expr {$x - 0.3}]]um [snap [lindex $ys end]]um [snap [expr {$x + 0.3}]]um [snap [expr {[lindex $ys end] + 0.3}]]um
+    label $net c m4
+    port make
+}
+
+gds write $out/ota_magic.gds
+quit -noprompt

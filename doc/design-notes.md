@@ -1,0 +1,231 @@
+# Design notes: failures met, with cause and fix
+
+Each entry names the block, what failed, why, and what was changed. Figures come from
+`signoff sim signoff/mdac.toml BENCH --corner C` (or a block's development configuration with the
+same decks) on the schematic, unless an entry says otherwise.
+
+## Plan
+
+**The plan's cascade zero did not exist (second review, case 1).** Cc1 from A to stage 2's
+cascode node (or to B) gives the path A to B a single right-half-plane zero at +gm2/Cc1, and no
+left-half-plane zero to cancel p2. Shown on linear models by `tests/test_review_case1.py`
+(ngspice pole-zero analysis). Fix: stage 2 is two NMOS branches gated by A; Cc1 closes around the
+compensation branch 2.1 only (output N), and the gain branch 2.2 drives B. The zero is then
+-1/(r21 Cc1).
+
+**Comparators decided on a released VIN (second review, case 2).** A preceding stage stops holding
+VIN right after this stage's P1; the comparators strobe as P1 falls. Fix: each comparator tracks its
+inputs on capacitors while P1E is high and decides on the held values; the bench fixture releases
+VIN 0.5 ns after the stage's own P1 falls, in every stage bench.
+
+## Op-amp and bias
+
+**Cascode gate too high (bias).** The VBNC stack's triode foot (0.5/2 um) set VBNC to 0.78 V at
+tt; the stage-2 cascodes' sources sat 0.1 V under B and the cascodes were in triode. Fix: a
+wider, shorter foot (1/1 um): VBNC 0.52 to 0.61 V over the corners, cascode sources 0.14 to 0.19 V.
+
+**Node N had no DC level under mismatch.** Branch 2.1 is a replica of 2.2, so at every nominal
+corner N sits within 1 to 29 mV of B. In 10 mismatch samples at ss_cold N spread with sigma
+0.17 V (3 % current mismatch times r21 ~ 200 kohm): at 3 sigma it rails. A resistor from N to B
+moves the doublet up by (1 + r21/R) and keeps its relative spacing, so it was dropped. A fast
+local loop (1 uA error pair, 3 pF) rang near 670 kHz. Fix: a slow local loop (4 nA error pair,
+5 pF, a 6/6 um sink) holds N on B: sigma 6 mV in the same samples. Its crossover, tens of kHz,
+still mixes with the doublet (complex pole and zero pairs in the AC fit).
+
+**P1 phase margin 42.7 deg at ff_hot (own budget 45).** Node A's pole (gm21 over C_A) with
+L = 1 um stage-2 drivers. Fix: drivers at L = 0.5 um: 56 to 75 deg over the corners.
+
+**Rf sized for the amplify load only.** Rf = (1 + CL/Cc2)/gm3 with CL = 3.9 pF is about
+0.8 kohm and gave the P1 loop too little lead; 1.3 to 1.9 kohm mended P1 but put Rf's zero below
+the amplify crossover (fu 180 MHz, Ceq 1.1 pF). Kept: about 0.9 kohm; the P1 margin came from the
+shorter stage-2 drivers instead (previous note).
+
+**Crossover at ss_hot 29 MHz (budget beta x fu >= 40 MHz).** Fix: tail 140 to 160 uA, pair
+80 to 100 um, Cc2 1.5 to 1.25 pF: 40.6 MHz at ss_hot, Ceq = gm1/(2 pi fu) = 1.5 pF at tt.
+
+**The doublet's slow tail at tt (residue 0.85 mV at VIN = 0.84 V).** With Cc1 = 21 pF from the
+hand numbers (r21 Cc1 = r22 A3 Cc2), the settle bench at tt left 0.40 mV between 48 ns and 2 us
+and the residue grew with the output step (0.40 mV at 0.24 V to 0.85 mV at 0.84 V). Sweeping Cc1
+on the settle bench at tt (4 units of 50 to 88 um square) moved the error at 48 ns from 1.16 to
+0.32 mV. Fix: Cc1 = 4 x 11.6 pF (46 pF): the slope went, and what was left was an offset (next
+note). Cost: about 31000 um2 of MIM; the doublet still sits near 10 to 70 kHz, and its spacing
+over the corners is not bounded (doublet_tail stays pending).
+
+**Loop bench: D never reached the capdac; false operating point at 0.84 V, ss_hot.** A control
+vector shared its name with a node, so all three cases ran at D = -1 (fix: other names); the DC
+servo found a second solution with SUM at -0.99 V (fix: its correction clamped to +-0.2 V).
+
+**Residue 0.74 mV at ff_hot, VIN = 0.84 V (limit 0.55 mV).** The error was under 0.1 mV up
+to an output of 0.77 V and then grew steeply. Cause: at the start of P2 the Cf bottom plate (at
+VIN) meets OUT (at VSUM) while Cs's bottom plate floats until its DAC leg closes 2 to 4 ns later,
+so SUM is driven about 0.12 V below ground at ff_hot and the top-plate NMOS conducts about 1 fC
+from OUT into SUM (a 0 V source in series with it read this charge in the residue deck, 52 to
+100 ns). Raising VSUM to 0.30 V removed it (development runs), but changes the plan's interface.
+Fix: the DAC legs close on the comparators' completion (0.3 to 2 ns), so Cs's plate is held before
+SUM moves far. With the op-amp changes below the residue is met at every corner (README's table).
+
+**Unequal stage-2 loads and a shared bias line (DR11).** The output source's Cgd kicked VBP, and
+the unequal loads (84 against 72 um) turned the kick into a stage-1 error. Fix: equal 72 um
+loads, the keeper fed from a source of its own, and the output source on its own line VBO.
+
+**A series RC on the bias lines made a residue that depended on the last cycles.** With rppd
+20.8 kohm and a MIM capacitor between each diode and its line, a fit of the loop gain showed a
+closed-loop doublet near 0.6 to 0.7 MHz (-0.04 to -0.08 mV at 48 ns, tt), and the residue bench
+showed errors that grew over several cycles. Fix: the capacitor sits on the diode's own node; VBO
+carries 29 pF, which takes its kick's closed-loop doublet near 2 MHz from 0.11 mV to 3 uV at tt
+(doublet bench with an ideal capacitor as the reference, development runs).
+
+**Doublet 0.35 to 0.67 mV (doublet bench, DR20).** The cascade zero z_C1 = 1/(r21 Cc1) and p2
+both scale with 1/r_oS2, and their spacing with |Cc2/Cc1 - 1/A3|, where A3 falls as OUT nears
+0.24 V. Attempts, each with the doublet bench at tt and ff_hot (worst of OUT = 0.24, 0.54,
+0.84 V): (1) PMOS cascodes on the stage-2 loads and the keeper's current moved to the cascode
+source C21: 0.16 mV at tt; the 20 kHz mode stayed, set by the NMOS side, whose drivers sit near
+triode (C21 about 0.16 V). (2) Cascodes 32 um wide, so they saturate at a lower VDS: tt 0.062,
+ff_hot 0.23 mV. (3) Tail 300 uA and pair 2 x 200 um (gm1 doubled), Cc1 and Cc2 rebalanced: tt
+0.043, ss_cold 0.037, ss_hot 0.052, ff_cold 0.055, ff_hot 0.095 mV. A longer output driver
+(0.45 um) raised A3 but moved the balance the wrong way at ff_hot (0.29 mV). The corners pull the
+balance apart: tt wants more Cc1 at 0.54 and 0.84 V, ff_hot less at 0.24 V. The row stays
+pending with its figure from the sign-off run. The residue row is met at every corner.
+
+**Reset phase margin 47.6 deg at ff_hot once extracted (limit 50).** The kit's cap_cmim model
+leaves out the plates' parasitics to the substrate, which extraction adds: about 0.22 pF on N
+from Cc1's bottom plates, worth 7 deg at ff_hot, and 15 deg for all the core's wiring. Fix: Cc2
+from 2.26 to 2.9 pF (44 um square), 58.7 deg at ff_hot with the extracted loads estimated on the
+schematic; Cc1 to six units to keep the doublet's balance.
+
+**No operating point for the whole stage at several corners (DR12).** ngspice's Newton, gmin and
+source stepping failed at ss_cold, ss_hot, tt or ff_cold by turns, with the tolerances and first
+guesses tried. Two causes. The comparators' output latches held through P1, so the stage had
+three DC solutions: fixed in the circuit, the latches are cleared while the inputs track. And the
+reset switch's gate comes from the phase generator: the same netlist with that gate tied to VDD
+converged at once, so the homotopy fails on the logic-driven switch inside the op-amp's loop.
+Fix: every stage bench starts from 0 V with supply and bias ramped, holds P1 for 150 us (the
+keeper's settling, startup bench) and keeps only the cycles. Loosening RELTOL to 2e-5 for the
+first nanosecond (ngspice's stop and resume) did not help: the tolerance set before resume was
+not taken up.
+
+**Keeper range.** A 2 uA keeper source (2/1 um) left under 3 sigma of the two branches' mismatch
+(about 0.9 uA sigma). Fix: 6 uA (6/1 um) with a 3/6 um sink; the replica diode keeps the same
+current density, so E's preset still matches.
+
+**Gain error 0.199 % in 2 of 30 mismatch samples (limit 0.1 %).** `make mc VDD=1.08
+CORNER=slow` on the schematic (op-amp core not extracted), with a 4 nA keeper pair: in sample 7
+N sat at 0.21 V against B at 0.53 V when the cycles began, with E 62 mV below its preset and still
+slewing at 0.54 mV/us. The mismatch of the two stage-2 branches needs E about 100 mV from the
+replica's level, which the 150 us power-up of the benches could not reach. Fix: the pair's tail
+at 16 nA (0.6/60 um): in the same sample, rerun by hand, N settles within 2.4 mV of B and the gain
+error falls to 0.057 %. The sign-off run's mismatch rows are on this circuit.
+
+## Capacitor array, switches and phases
+
+**VIN switches 1093 ohm at ss_cold (budget 1 kohm).** Sized from a single-finger sweep at
+L = 0.3 um; in the cell the NMOS gave out sooner. Fix: L = 0.5 um (lower threshold), wider:
+757 ohm; the Cf switch 233 ohm (budget 300), the VCM leg 634 ohm.
+
+**Top-plate offset 0.78 mV with a half-size dummy (budget 0.15 mV).** The main switch puts well
+under half its channel charge on SUM. Fix: a 2.3 um dummy nulled it with an ideal op-amp; with
+the real op-amp the stage at tt still showed +0.34 to +0.41 mV (after the Cc1 fix), and 3 um
+gave -0.42 to -0.48 mV (about -1.2 mV per um). Fix: 2.62 um: residue at tt 0.034 mV
+(`signoff sim signoff/mdac.toml residue --corner tt`). The null is empirical at tt, not a
+matched cancellation; it spreads over the corners.
+
+**Non-overlap 0.32 ns and P1E lead 0.33 ns at tt.** Only minimum-length gates between the NOR
+feedback points. Fix: one L = 2 um stage and two L = 0.6 um stages: 0.6 to 1.5 ns, lead 0.44 to
+0.95 ns over the corners.
+
+**A DAC leg closed for 0.7 ns before the decided one (decoder).** The enable delay chain
+(L = 1 um) let the legs close 2.5 ns after P1 fell, before a 3 ns decision. Fix: L = 1.3 um. The
+price: 4.06 ns from P2 to a leg at ss_hot against the 4 ns window (dac_connection pending).
+
+**The static operating point failed with NaN (idle decoder, -40 C; whole stage at ss_cold with
+mismatch).** The stage's direct Newton operating point returned NaN in the kit's rppd model far
+from the solution (replacing the ladder's or Rf's rppd by a plain resistor made one failing case
+converge). In the first whole sign-off run 6 of the 30 mc samples stopped there. Fix:
+`rshunt=1e12` and `noopiter` in the sign-off options; a first guess (`.nodeset`) for the analog
+nodes in the bench fixture; in the mc bench, each sample's own operating point kept as the first
+guess of all its runs, then for a run that still fails, in turn a looser Newton voltage
+tolerance, the KLU solver, a tighter pivot tolerance, and an operating point found at the run's
+own VIN. The bench prints how many runs needed any of it (op_fallback_runs, up to 12 of 25 in a
+sample). A uic start from the sample's operating point was tried and failed at its first step.
+
+**Decoder delay 4.06 ns at ss_hot (own row, 4 ns).** A chain at L = 1.15 um met it (1.6 ns) but
+at ff_cold closed the VCM leg for 0.2 ns before the decided leg, against the bench's emulation
+of a comparator deciding 3 ns after P1 falls. Fix (DR15): the legs close on both comparators'
+completion (their DONE outputs), through an arbiter with the delay chain as a fallback to the VCM
+leg. The fallback at L = 1.3 um took 4.30 ns at ss_hot; at 1.15 um it takes 3.59 ns, and no early
+or wrong leg closed at any corner or crossing (phasegen_t).
+
+**phasegen_t read 0.37 ns at tt.** Its delay figure left out the slow 0.1 mV cycles and the
+fallback run. Fix: the maximum over every cycle and the fallback (2.42 ns at tt).
+
+**threshold_edge drove the ideal thresholds, 1.3 to 7 mV from the real ones.** It never reached
+the slow decisions. Fix: the thresholds are found in the stage by bisection and the points sit
+0.05 mV either side. The row threshold_edge_valid (DONE high 4 ns after CLK falls) then misses at
+ss_cold and ss_hot: cmp_p finishes 4.1 to 4.3 ns after CLK falls there. No fallback fired and the
+leg still closed within 2.34 ns of P2. A doubled tail, the pair's bulk on its source, a doubled
+latch and a larger output stage gave 2.56 to 3.25 ns against 2.65 ns at ss_cold. Pending.
+
+**A latched fallback grant is bistable in a held P2.** switch_ron's DC solution sat at the
+balance point at ff_hot with no leg closed. Reverted: the grant is withdrawn once both
+comparators are done.
+
+## Comparators and ladder
+
+**7 mV offset and hysteresis from the output latch (cmp_n draft).** The SR latch loaded the two
+StrongARM outputs unequally, by its last state. Fix: each output drives an identical inverter
+that sets or resets the latch: -0.7 mV at tt, most of it the tap error.
+
+**Track switches too weak at ss_cold (draft).** 0.5 um / 0.13 um NMOS near threshold at
+0.615 V. Fix: NMOS L = 0.5 um, PMOS 4 um: the 100 fF holds track in about 1 ns.
+
+**Ladder taps took 14 ns to recover (budget 5 ns).** 26 uA ladder, 5.4 kohm tap resistance. Fix:
+80 uA (0.93 kohm units): 3.4 to 4.5 ns; the 50-ohm feeds then move each tap by about 1 mV (budget
+2 mV).
+
+**Tap kick from the track switches' edges.** Fix: NMOS 1.7 um, so the NMOS channel charge and the
+PMOS overlap cancel: 1.0 to 2.4 mV, back within 0.1 mV in 1.3 ns.
+
+**Input slew coupled onto the taps through the pair in reset.** The floating tail followed the
+higher input. Fix: a small reset device holds the tail at the rail in reset: tap settling 0.9 ns
+at tt in every cycle.
+
+## Benches
+
+**`>` and `<` in an ngspice `let` are output and input redirection, `?:` gives wrong results in
+`let`, and `e` is a constant.** The residue bench first printed no D and an error of 2.71828 for
+every point; the comparator bench counted garbage. Fix: `gt`/`lt`, `if` blocks, no variable
+named `e`.
+
+**The plan's bench held VIN 10 ns into P2 (second review, case 2).** Fix: the fixture's VIN
+follows a preceding stage: it heads back to 0.25 V at 120 V/us from 0.5 ns after the stage's own
+P1 falls.
+
+## Crossings of the specification's ranges
+
+Each block's shortest bench was run once outside CI at the crossings that the specification's
+ranges allow. The op-amp rows ran on the extracted core with `signoff sim signoff/dev_x.toml BENCH
+--corner C [--at vdd=V]`, where dev_x is `signoff/mdac.toml` with two more corners: ss_bcs (ss,
+1.08 V, -40 C, best-case resistors and capacitors) and ff_wcs (ff, 1.32 V, 85 C, worst-case). The
+other blocks ran on their schematics the same way. Every figure below meets its row, so no
+crossing was kept as a row.
+
+| Bench, figure (limit) | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ff, -40 C, 1.08 V | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| opamp_ol, dc_gain_db (>= 75) | 104.9 | 93.9 | 102.7 | 103.9 | 94.6 |
+| opamp_ol, vd_span_uv (<= 60) | 3.5 | 13.1 | 4.6 | 4.0 | 11.6 |
+| p1_loop, p1_pm_deg (>= 50) | 63.0 | 55.5 | 59.2 | 65.5 | 65.8 |
+| loop, pm_deg (>= 50) | 99.8 | 83.2 | 90.2 | 89.8 | 92.1 |
+| startup, t_ready_us (<= 1000) | 127.4 | 72.7 | 84.7 | 99.0 | 86.8 |
+| phasegen_t, tdec_ns (<= 4) | 1.93 | 2.90 | 2.15 | 2.70 | 2.32 |
+| phasegen_t, nonov12_ns (0.5 to 2) | 0.82 | 1.15 | 0.85 | 1.17 | 0.91 |
+| phasegen_t, p1e_lead_ns (>= 0.3) | 0.44 | 0.63 | 0.49 | 0.65 | 0.48 |
+| case2_release, wrong_held (0) | 0 | 0 | 0 | 0 | 0 |
+
+| cmp_t, tdec_lo_ns (<= 3) | 0.74 | 0.89 | 0.96 | 2.07 | 0.55 |
+| cmp_t, q_invalid (0) | 0 | 0 | 0 | 0 | 0 |
+
+cmp_t met its other rows at every crossing (tap errors 0.90 to 1.11 mV), and switch_ron too
+(worst ron_vin 757 ohm and ron_cf 233 ohm at ss_bcs). The phasegen_t and switch_ron runs were
+made before the comparators' latches were cleared in P1 and the load cascodes were added. Neither
+bench sees the op-amp, and the latch change leaves the decision path as it was; phasegen_t was run
+again at ss_hot on the final circuit and met its rows.
