@@ -70,6 +70,9 @@ Cw_donel donel 0 8f
 set num_threads=1
 option rshunt=1e12
 
+* Every run starts from 0 V (uic): the operating-point search of this set of blocks fails at some
+* corners (DR12). The first cycle settles the logic, the ladder and the hold capacitors.
+
 * Thresholds by bisection, 10 steps over +-10 mV
 let lo_h = -0.01
 let hi_h = 0.01
@@ -83,7 +86,7 @@ while n < 10
   alterparam odl = $&ml
   reset
   save v(dh) v(dl) v(vdd)
-  tran 50p 58n
+  tran 50p 58n uic
   let last = length(v(dh)) - 1
   if time[last] lt 57.9n
     echo "phasegen_t: a bisection run stopped early, no figure"
@@ -118,7 +121,7 @@ alterparam odl = $&thl
 alterparam seq = 1
 reset
 save p1 p1e p2 strobe dh dl vdd xdac.gpb xdac.gm xdac.gn
-tran 50p 1210n
+tran 50p 1210n uic
 if time[length(time) - 1] lt 1209.9n
   echo "phasegen_t: the twelve-cycle run stopped early, no figure"
   quit 1
@@ -263,7 +266,7 @@ alterparam seq = 2
 alterparam fb = 1
 reset
 save p2 vdd xdac.gpb xdac.gm xdac.gn
-tran 50p 400n
+tran 50p 400n uic
 if time[length(time) - 1] lt 399.9n
   echo "phasegen_t: the fallback run stopped early, no figure"
   quit 1

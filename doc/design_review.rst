@@ -104,7 +104,8 @@ extracted), and other runs give their command. A row that is not met stands in
      - DAC legs closed after a fixed delay
      - Medium
      - Legs close on both comparators' completion, with a fallback delay to the VCM leg
-     - ``phasegen_t`` (row dac_connection), CI
+     - ``phasegen_t`` (row dac_connection), per-corner runs in the design notes (its operating
+       point failed in the CI run at ss_cold and ff_cold; the bench now starts from 0 V)
    * - DR16
      - No wire loads on the schematic
      - Medium

@@ -10,6 +10,7 @@ Each row of the specification (signoff/mdac.limits.toml) and of the project's ow
 netlist it ran on. Rows that the run did not measure are listed with empty figures.
 """
 import csv
+import re
 import sys
 import tomllib
 
@@ -34,13 +35,36 @@ def limit(spec):
     return text + (" (stretch)" if spec.get("stretch") else "")
 
 
+def drawn_benches():
+    """Benches that simulate a drawn cell: their deck instantiates it or includes the stage,
+    or their command lists it."""
+    with open("signoff/mdac.toml", "rb") as f:
+        config = tomllib.load(f)
+    drawn = {c["name"] for c in config.get("cell", []) if c.get("layout")}
+    benches = set()
+    for bench in config.get("bench", []):
+        if any(cell in drawn for cell in bench.get("cell", [])):
+            benches.add(bench["name"])
+        elif "deck" in bench:
+            with open(bench["deck"]) as f:
+                text = f.read()
+            if "mdac.sp" in text or any(re.search(rf"^X\S*\s.*\s{cell}\s*$", text, re.M | re.I)
+                                        for cell in drawn):
+                benches.add(bench["name"])
+    return benches
+
+
 def main(values_path, run_name):
+    drawn = drawn_benches()
     values, netlist = {}, {}
+    bench_of = {spec["name"]: spec["figure"].split(".")[0] for spec in specs()}
     with open(values_path) as f:
         for r in csv.DictReader(f):
             corner = r["where"].split()[0] if r["where"] else ""
             values.setdefault(r["row"], {}).setdefault(corner, []).append(float(r["value"]))
             netlist[r["row"]] = r["netlist"]
+            if r["netlist"] == "schematic" and r["row"] in bench_of and bench_of[r["row"]] in drawn:
+                netlist[r["row"]] = "extracted op-amp core"
     print("| row | figure | " + " | ".join(CORNERS) + " | limit | netlist |")
     print("|---|---|" + "---|" * (len(CORNERS) + 2))
     for spec in specs():

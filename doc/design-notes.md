@@ -165,6 +165,18 @@ ss_cold and ss_hot: cmp_p finishes 4.1 to 4.3 ns after CLK falls there. No fallb
 leg still closed within 2.34 ns of P2. A doubled tail, the pair's bulk on its source, a doubled
 latch and a larger output stage gave 2.56 to 3.25 ns against 2.65 ns at ss_cold. Pending.
 
+**phasegen_t found no operating point at ss_cold and ff_cold in the CI run of dd5c5bf.** The
+bench (phase generator, ladder, comparators and capdac, no op-amp) ran from a DC operating point,
+which failed as the whole stage's does (DR12). Fix: every run of the bench starts from 0 V (uic),
+and the first cycle settles the logic, the ladder and the hold capacitors. With `signoff sim
+signoff/dev_<x>.toml phasegen_t --corner C` (copies of signoff/mdac.toml) after the change:
+
+| Figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| nonov12_ns (0.5 to 2) | 0.98 | 1.17 | 1.53 | 0.65 | 0.92 |
+| p1e_lead_ns (>= 0.3) | 0.53 | 0.65 | 0.81 | 0.35 | 0.48 |
+| tdec_ns, dac_connection (<= 4) | 2.42 | 2.70 | 3.59 | 1.66 | 2.32 |
+
 **A latched fallback grant is bistable in a held P2.** switch_ron's DC solution sat at the
 balance point at ff_hot with no leg closed. Reverted: the grant is withdrawn once both
 comparators are done.
