@@ -33,13 +33,11 @@ are not drawn). The op-amp core's layout is made by `layout/ota.tcl` (`make layo
 The core (`cells/ota.sp`, with Cc1, Cc2, Rf and the keeper's capacitor) is drawn from the kit's
 device generators by `layout/ota.tcl`. Its area from signoff (ota.area_um2) is 74945 um2.
 The kit's DRC deck that signoff runs in full, including the latch-up tie distance (LU.b) and the
-wide-metal spacing rules, reports no violation, and LVS matches (`signoff run signoff/ota.toml`,
-the CI run of commit dd5c5bf, SIGNOFF PASS). The bias block, the capacitor array, the comparators, the ladder and the phase
-generator are not drawn and carry estimated wire loads.
+wide-metal spacing rules, reports no violation, and LVS matches (`signoff run signoff/ota.toml`
+in the CI run of commit dd5c5bf, SIGNOFF PASS). The bias block, the capacitor array, the
+comparators, the ladder and the phase generator are not drawn and carry estimated wire loads.
 
 ![Op-amp core layout](doc/ota_layout.png)
-
-
 
 ## Results
 
