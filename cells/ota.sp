@@ -13,9 +13,11 @@ XMm2  A   D1  VSS VSS sg13_lv_nmos w=36u l=1u ng=4
 
 * Stage 2.1, compensation branch
 XM21  C21 A    VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2 ; L = 0.5 um keeps A's pole above the reset-phase crossover
-XMc21 N   VBNC C21 VSS sg13_lv_nmos w=32u l=0.5u ng=4
+XMc21 N   VBNC C21 VSS sg13_lv_nmos w=32u l=0.5u ng=4 ; wide: saturated at 0.15 V VDS when B is low (ff_hot)
 XMp21 P21 VBP  VDD VDD sg13_lv_pmos w=72u l=1u ng=8
 XMq21 N   VBPC P21 VDD sg13_lv_pmos w=72u l=0.5u ng=8
+* Cc1, 46 pF: Cc2/Cc1 sits inside the range of 1/A3 over corners and swing (doublet bench).
+* Six plates, since the kit allows at most 75 um a side; top plates on A.
 XCc1a A   N   cap_cmim w=72u l=72u
 XCc1b A   N   cap_cmim w=72u l=72u
 XCc1c A   N   cap_cmim w=72u l=72u
@@ -42,11 +44,11 @@ XCe   E   XR  cap_cmim w=70u l=70u
 XMpk  C21 VBP VDD VDD sg13_lv_pmos w=6u l=1u ; 6 uA: covers 3 sigma of the branches' mismatch
 XMx   C21 E   VSS VSS sg13_lv_nmos w=3u l=6u
 XMpr  XR  VBP VDD VDD sg13_lv_pmos w=3u l=1u
-XMxr  XR  XR  VSS VSS sg13_lv_nmos w=1.5u l=6u
+XMxr  XR  XR  VSS VSS sg13_lv_nmos w=1.5u l=6u ; XMx's current density at half its W/L
 
 * Stage 3
 XM3   OUT B   VSS VSS sg13_lv_nmos w=40u l=0.3u ng=8
 XMp3  OUT VBO VDD VDD sg13_lv_pmos w=230u l=0.5u ng=23
 XRf   B   R   VSS rppd w=1u l=3.3u
-XCc2  R   OUT cap_cmim w=44u l=44u
+XCc2  R   OUT cap_cmim w=44u l=44u ; 2.9 pF: reset phase margin with Cc1's extracted bottom-plate load
 .ends ota
