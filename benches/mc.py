@@ -8,7 +8,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from bugle.fit import gain_error_pct, two_point_gain  # noqa: E402
-from bugle.search import find_threshold  # noqa: E402
+from bugle.search import find_thresholds  # noqa: E402
 from bugle.spice import run, write_spiceinit  # noqa: E402
 from bugle.worst import worst  # noqa: E402
 
@@ -20,7 +20,8 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 # Every run starts from 0 V with supply and bias ramped, as the stage powers up: ngspice's
 # operating-point search fails on the whole stage at several corners (DR12). The gain run holds
-# P1 for the 150 us that the op-amp's keeper needs, a decision run for 15 us.
+# P1 for the 150 us that the op-amp's keeper needs, a decision run for 15 us. The step is capped
+# at 20 ns, as in the residue bench.
 T0_GAIN, T0_DECIDE = 150e-6, 15e-6
 
 
@@ -61,7 +62,7 @@ def deck(levels, main, t0):
 def gain_main(cycles):
     t0, t1 = T0_GAIN * 1e6, T0_GAIN * 1e6 + cycles * 0.1
     lines = ["option reltol=1e-5", "save v(vres) v(dh) v(dl) v(vdd)",
-             f"tran 0.1n {t1:.4f}u {t0:.4f}u 5n uic"]
+             f"tran 0.1n {t1:.4f}u {t0:.4f}u 20n uic"]
     lines += stop_unless(f"time[length(time) - 1] ge {t1 - 0.0001:.4f}u",
                          "mc: the transient stopped early")
     lines += ["linearize v(vres) v(dh) v(dl) v(vdd)", "let vh = v(vdd)[10]/2"]
@@ -72,15 +73,18 @@ def gain_main(cycles):
     return "\n".join(lines)
 
 
-def decide_main(node):
+def decide_main():
+    """Cycle 0 decides DH, cycle 1 DL, each read 30 ns into its P2."""
     t0 = T0_DECIDE * 1e6
-    return "\n".join(["save v(dh) v(dl) v(vdd)", f"tran 0.1n {t0 + 0.085:.4f}u {t0:.4f}u 5n uic"]
-                     + stop_unless(f"time[length(time) - 1] ge {t0 + 0.0849:.4f}u",
+    return "\n".join(["save v(dh) v(dl) v(vdd)", f"tran 0.1n {t0 + 0.185:.4f}u {t0:.4f}u 20n uic"]
+                     + stop_unless(f"time[length(time) - 1] ge {t0 + 0.1849:.4f}u",
                                    "mc: the transient stopped early")
                      + ["linearize v(dh) v(dl) v(vdd)",
-                      f"let bit = v({node})[800] gt v(vdd)[10]/2",
-                      f"let margin = abs(v({node})[800] - v(vdd)[10]/2)/v(vdd)[10]",
-                      "print bit margin"])
+                        "let vh = v(vdd)[10]/2"]
+                     + [line for k, node in enumerate(("dh", "dl"))
+                        for line in (f"let bit{k} = v({node})[{k * 1000 + 800}] gt vh",
+                                     f"let margin{k} = abs(v({node})[{k * 1000 + 800}] - vh)/v(vdd)[10]",
+                                     f"print bit{k} margin{k}")])
 
 
 def main():
@@ -102,15 +106,17 @@ def main():
     _, gerr = worst(errors)
     print(f"gain_err_pct = {gerr:.6f}")
 
-    # Thresholds, each by bisection.
-    for label, node, ideal in (("hi", "dh", VTH_HI), ("lo", "dl", VTH_LO)):
-        def decide(v, node=node):
-            f = simulate([v], decide_main(node), f"thr_{label}", ["bit", "margin"], T0_DECIDE)
-            if f["margin"] < 0.3:
-                sys.exit(f"mc: {node} at VIN = {v:.5f} V is not a valid logic level "
-                         f"({f['margin']:.2f} of VDD from mid-rail)")
-            return f["bit"] > 0.5
-        est, bracket, decisions = find_threshold(decide, ideal - SPAN, ideal + SPAN, RESOLUTION)
+    # Thresholds: both bisections in lock-step, one run deciding DH and then DL.
+    def decide(vs):
+        f = simulate(vs, decide_main(), "thr", ["bit0", "margin0", "bit1", "margin1"], T0_DECIDE)
+        for k, node in enumerate(("dh", "dl")):
+            if f[f"margin{k}"] < 0.3:
+                sys.exit(f"mc: {node} at VIN = {vs[k]:.5f} V is not a valid logic level "
+                         f"({f[f'margin{k}']:.2f} of VDD from mid-rail)")
+        return [f["bit0"] > 0.5, f["bit1"] > 0.5]
+    found = find_thresholds(decide, [(VTH_HI - SPAN, VTH_HI + SPAN), (VTH_LO - SPAN, VTH_LO + SPAN)],
+                            RESOLUTION)
+    for label, ideal, (est, _, decisions) in zip(("hi", "lo"), (VTH_HI, VTH_LO), found):
         print(f"thr_{label}_v = {est:.6f}")
         print(f"thr_{label}_err_mv = {abs(est - ideal) * 1e3:.4f}")
         print(f"thr_{label}_runs = {len(decisions)}")

@@ -17,9 +17,9 @@ save v(vres)
 
 * Power-up, then the held cycle
 * From 0 V with supply and bias ramped, as in the residue bench (DR12). The step is capped at
-* 5 ns: nothing switches in the power-up or past the first 100 ns of the cycle.
+* 20 ns, as there.
 option reltol=1e-5
-tran 0.1n 190.05u 150u 5n uic
+tran 0.1n 190.05u 150u 20n uic
 
 * No figure unless the run reached its end
 let ran = 0

@@ -25,26 +25,42 @@ def steps_for(lo, hi, resolution):
     return max(0, math.ceil(math.log2((hi - lo) / resolution)))
 
 
+def find_thresholds(decide_all, brackets, resolution):
+    """Several bisections in lock-step, one call of decide_all per step: decide_all(vs) returns
+    the decision at each vs[k], so one circuit run may decide every comparator at once. Returns
+    one (threshold, bracket, decisions) per bracket, as find_threshold does."""
+    los = [lo for lo, _ in brackets]
+    his = [hi for _, hi in brackets]
+    decisions = [[] for _ in brackets]
+
+    def ask(vs):
+        ds = decide_all(list(vs))
+        if len(ds) != len(vs):
+            raise TypeError(f"decide_all gave {len(ds)} decisions for {len(vs)} inputs")
+        for k, (v, d) in enumerate(zip(vs, ds)):
+            if not isinstance(d, bool):
+                raise TypeError(f"decision {k} at {v} is {d!r}, not a bool")
+            decisions[k].append((v, d))
+        return ds
+
+    for k, d in enumerate(ask(los)):
+        if d:
+            raise BracketError(f"bracket {k} decides high already at the low end {los[k]}")
+    for k, d in enumerate(ask(his)):
+        if not d:
+            raise BracketError(f"bracket {k} decides low still at the high end {his[k]}")
+    steps = max(steps_for(lo, hi, resolution) for lo, hi in brackets)
+    for _ in range(steps):
+        mids = [0.5 * (lo + hi) for lo, hi in zip(los, his)]
+        for k, d in enumerate(ask(mids)):
+            if d:
+                his[k] = mids[k]
+            else:
+                los[k] = mids[k]
+    return [(0.5 * (lo + hi), (lo, hi), d) for lo, hi, d in zip(los, his, decisions)]
+
+
 def find_threshold(decide, lo, hi, resolution):
     """Return (threshold, bracket, decisions): the midpoint of the final bracket, the bracket
     (lo, hi), and the list of (v, decision) pairs in the order they were simulated."""
-    decisions = []
-
-    def ask(v):
-        d = decide(v)
-        if not isinstance(d, bool):
-            raise TypeError(f"decide({v}) returned {d!r}, not a bool")
-        decisions.append((v, d))
-        return d
-
-    if ask(lo):
-        raise BracketError(f"decides high already at the low end {lo}")
-    if not ask(hi):
-        raise BracketError(f"decides low still at the high end {hi}")
-    for _ in range(steps_for(lo, hi, resolution)):
-        mid = 0.5 * (lo + hi)
-        if ask(mid):
-            hi = mid
-        else:
-            lo = mid
-    return 0.5 * (lo + hi), (lo, hi), decisions
+    return find_thresholds(lambda vs: [decide(v) for v in vs], [(lo, hi)], resolution)[0]

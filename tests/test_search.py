@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------------------
 import pytest
 
-from bugle.search import BracketError, find_threshold, steps_for
+from bugle.search import BracketError, find_threshold, find_thresholds, steps_for
 from conftest import rows
 
 
@@ -23,6 +23,24 @@ def test_offset_comparator_is_found_at_its_own_threshold():
     offset = 0.0123
     est, _, _ = find_threshold(lambda v: v - offset > 0.465, 0.385, 0.545, 0.0005)
     assert abs(est - (0.465 + offset)) <= 0.00025
+
+
+def test_two_comparators_in_lock_step():
+    calls = []
+
+    def decide_all(vs):
+        calls.append(vs)
+        return [vs[0] > 0.6271, vs[1] > 0.4588]
+    (hi, _, dh), (lo, _, dl) = find_thresholds(decide_all, [(0.535, 0.695), (0.385, 0.545)],
+                                               0.0005)
+    assert abs(hi - 0.6271) <= 0.00025 and abs(lo - 0.4588) <= 0.00025
+    assert len(calls) == len(dh) == len(dl) == 2 + steps_for(0.535, 0.695, 0.0005)
+
+
+def test_lock_step_bracket_must_straddle():
+    with pytest.raises(BracketError):
+        find_thresholds(lambda vs: [vs[0] > 0.6, vs[1] > 0.3], [(0.535, 0.695), (0.385, 0.545)],
+                        0.0005)
 
 
 def test_bracket_must_straddle():

@@ -212,6 +212,16 @@ named `e`.
 follows a preceding stage: it heads back to 0.25 V at 120 V/us from 0.5 ns after the stage's own
 P1 falls.
 
+**CI took 53 minutes (make test 3195 s in the CI run of dd5c5bf).** The 30 mismatch samples
+were 17700 of about 21000 core-seconds: each ran 9 decisions per comparator, every one its own
+15 us power-up at a step capped at 5 ns. A cap of 100 ns stopped a decision run at ss_cold
+(timestep too small at 4.1 us, where the logic's latches resolve as the supply passes about
+0.45 V). Fix: every stage deck caps the step at 20 ns, and the mismatch bench bisects both
+thresholds in lock-step, one run deciding DH in its first cycle and DL in its second. In
+`signoff sim signoff/mdac.toml mc --samples 3` the three samples gave the same figures as before,
+in 227 s against 600 s each; the residue at ss_hot moved by under 0.1 uV
+(`signoff sim signoff/mdac.toml residue --corner ss_hot`).
+
 ## Crossings of the specification's ranges
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
