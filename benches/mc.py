@@ -21,7 +21,7 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 # Every run starts from 0 V with supply and bias ramped, as the stage powers up: ngspice's
 # operating-point search fails on the whole stage at several corners (DR12). The gain run holds
 # P1 for the 150 us that the op-amp's keeper needs, a decision run for 15 us. The step is capped
-# at 20 ns, as in the residue bench.
+# at 50 ns, as in the residue bench.
 T0_GAIN, T0_DECIDE = 150e-6, 15e-6
 
 
@@ -62,7 +62,7 @@ def deck(levels, main, t0):
 def gain_main(cycles):
     t0, t1 = T0_GAIN * 1e6, T0_GAIN * 1e6 + cycles * 0.1
     lines = ["option reltol=1e-5", "save v(vres) v(dh) v(dl) v(vdd)",
-             f"tran 0.1n {t1:.4f}u {t0:.4f}u 20n uic"]
+             f"tran 0.1n {t1:.4f}u {t0:.4f}u 50n uic"]
     lines += stop_unless(f"time[length(time) - 1] ge {t1 - 0.0001:.4f}u",
                          "mc: the transient stopped early")
     lines += ["linearize v(vres) v(dh) v(dl) v(vdd)", "let vh = v(vdd)[10]/2"]
@@ -76,7 +76,7 @@ def gain_main(cycles):
 def decide_main():
     """Cycle 0 decides DH, cycle 1 DL, each read 30 ns into its P2."""
     t0 = T0_DECIDE * 1e6
-    return "\n".join(["save v(dh) v(dl) v(vdd)", f"tran 0.1n {t0 + 0.185:.4f}u {t0:.4f}u 20n uic"]
+    return "\n".join(["save v(dh) v(dl) v(vdd)", f"tran 0.1n {t0 + 0.185:.4f}u {t0:.4f}u 50n uic"]
                      + stop_unless(f"time[length(time) - 1] ge {t0 + 0.1849:.4f}u",
                                    "mc: the transient stopped early")
                      + ["linearize v(dh) v(dl) v(vdd)",

@@ -21,11 +21,10 @@ save v(vres) v(dh) v(dl) v(vk) i(vrefp) i(vcm) i(vrefn) i(vsum) v(vdd)
 * operating-point search fails on the whole stage at several corners (DR12). CLK holds P1 for
 * the 150 us that the op-amp's keeper needs; only the cycles are kept. RELTOL 1e-3 blurs VRES at
 * 0.84 V by about 0.8 mV, so the run uses 1e-5.
-* The step is capped at 20 ns: the logic's latches resolve as the supply ramps through about
-* 0.45 V, where a 100 ns cap stopped a run (timestep too small); in the cycles the clock's edges
-* set the step. The 5 ns cap used before gave the same residue at ss_hot within 0.1 uV.
+* The step is capped at 50 ns; in the cycles the clock's edges set it. Against the 5 ns cap used
+* before, with the references held from 0 V, the residue at ss_hot moved by 0.8 uV.
 option reltol=1e-5
-tran 0.1n 152.7u 150u 20n uic
+tran 0.1n 152.7u 150u 50n uic
 let ran = 0
 if time[length(time) - 1] ge 152.6999u
   let ran = 1

@@ -17,9 +17,9 @@ save v(vres)
 
 * Power-up, then the held cycle
 * From 0 V with supply and bias ramped, as in the residue bench (DR12). The step is capped at
-* 20 ns, as there.
+* 50 ns, as there.
 option reltol=1e-5
-tran 0.1n 190.05u 150u 20n uic
+tran 0.1n 190.05u 150u 50n uic
 
 * No figure unless the run reached its end
 let ran = 0

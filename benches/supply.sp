@@ -16,9 +16,9 @@ Bvk vk 0 V={floor((time - t0)/tper) < 2 ? 0.30 : (floor((time - t0)/tper) < 3 ? 
 save i(vdd)
 
 * Power-up, then four cycles
-* From 0 V with supply and bias ramped, and the step capped at 20 ns, as in the residue bench
+* From 0 V with supply and bias ramped, and the step capped at 50 ns, as in the residue bench
 * (DR12).
-tran 0.1n 150.4u 150u 20n uic
+tran 0.1n 150.4u 150u 50n uic
 
 * No figure unless the run reached its end
 let ran = 0

@@ -37,7 +37,7 @@ while n < 8
   alterparam odl = $&ml
   reset
   save v(dh) v(dl) v(vdd)
-  tran 0.1n 15.158u 15u 20n uic
+  tran 0.1n 15.158u 15u 50n uic
   if time[length(time) - 1] lt 15.1579u
     echo "threshold_edge: a bisection run stopped early, no figure"
     quit 1
@@ -81,7 +81,7 @@ alterparam t0 = 150u
 reset
 save v(vres) v(dh) v(dl) v(vk) v(vdd) v(xdut.doneh) v(xdut.donel) v(xdut.xdac.gt) v(xdut.p2)
 + v(xdut.xdac.gpb) v(xdut.xdac.gm) v(xdut.xdac.gn)
-tran 0.1n 150.9u 150u 20n uic
+tran 0.1n 150.9u 150u 50n uic
 
 * No figure unless the run reached its end
 let ran = 0

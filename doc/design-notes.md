@@ -214,13 +214,20 @@ P1 falls.
 
 **CI took 53 minutes (make test 3195 s in the CI run of dd5c5bf).** The 30 mismatch samples
 were 17700 of about 21000 core-seconds: each ran 9 decisions per comparator, every one its own
-15 us power-up at a step capped at 5 ns. A cap of 100 ns stopped a decision run at ss_cold
-(timestep too small at 4.1 us, where the logic's latches resolve as the supply passes about
-0.45 V). Fix: every stage deck caps the step at 20 ns, and the mismatch bench bisects both
-thresholds in lock-step, one run deciding DH in its first cycle and DL in its second. In
-`signoff sim signoff/mdac.toml mc --samples 3` the three samples gave the same figures as before,
-in 227 s against 600 s each; the residue at ss_hot moved by under 0.1 uV
-(`signoff sim signoff/mdac.toml residue --corner ss_hot`).
+15 us power-up at a step capped at 5 ns. Fix: the mismatch bench bisects both thresholds in
+lock-step, one run deciding DH in its first cycle and DL in its second, and the stage decks cap
+the step at 50 ns. In `signoff sim signoff/mdac.toml mc --samples 3` the three samples gave the
+same thresholds as before and gain errors within 0.0003 %, in 231 s against 600 s each
+(3bc7e58 and after). A fresh-clone CI run of 3bc7e58 took 1664 s.
+
+**Power-up stopped while VDD passed about 0.45 V.** With the step capped at 100 ns, and in that
+CI run of 3bc7e58 at 20 ns (sample 21 of 30), a decision run stopped at 4.1 to 4.3 us with
+"timestep too small" at VREFP, as the phase generator and the DAC's logic resolved. The fixture
+held the references at 0.84, 0.54 and 0.24 V from 0 V, above the ramping supply, so the DAC's
+PMOS switches were driven on from the source side. Fix: in a power-up the fixture ramps the
+references and VIN with the supply, as buffers on the same supply would. Both failing runs then
+completed, at 20, 50 and 100 ns caps. The residue at ss_hot moved by 0.8 uV against the 5 ns cap
+with held references (`signoff sim signoff/mdac.toml residue --corner ss_hot`).
 
 ## Crossings of the specification's ranges
 
