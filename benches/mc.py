@@ -20,17 +20,22 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 # Every run starts from 0 V with supply and bias ramped, as the stage powers up: ngspice's
 # operating-point search fails on the whole stage at several corners (DR12). The gain run holds
-# P1 for the 150 us that the op-amp's keeper needs, a decision run for 15 us. The step is capped
-# at 50 ns, as in the residue bench.
+# P1 for the 150 us that the op-amp's keeper needs, a decision run for 15 us.
 T0_GAIN, T0_DECIDE = 150e-6, 15e-6
 
 
-# A deck stops with exit code 1, and prints no figure, unless its analysis ran to the end.
+# The step is capped at 50 ns, and a run that stops in the power-up runs once more at 5 ns and
+# counts as a retry, as in the residue bench. A deck stops with exit code 1, and prints no figure,
+# unless its analysis ran to the end.
 
 
-def stop_unless(condition, message):
-    return ["let ran = 0", f"if {condition}", "let ran = 1", "end",
-            "if ran eq 0", f'echo "{message}, no figure"', "quit 1", "end"]
+def tran_to(t_start_us, t_stop_us, message):
+    reached = f"time[length(time) - 1] ge {t_stop_us - 0.0001:.4f}u"
+    run = f"tran 0.1n {t_stop_us:.4f}u {t_start_us:.4f}u"
+    return [f"{run} 50n uic", "let ok = 0", f"if {reached}", "let ok = 1", "end",
+            "if ok eq 0", "reset", f"{run} 5n uic", "let retries = 1", "else", "let retries = 0",
+            "end", "let ran = 0", f"if {reached}", "let ran = 1", "end",
+            "if ran eq 0", f'echo "{message}, no figure"', "quit 1", "end", "print retries"]
 
 
 def simulate(levels, main, name, want, t0):
@@ -61,10 +66,8 @@ def deck(levels, main, t0):
 
 def gain_main(cycles):
     t0, t1 = T0_GAIN * 1e6, T0_GAIN * 1e6 + cycles * 0.1
-    lines = ["option reltol=1e-5", "save v(vres) v(dh) v(dl) v(vdd)",
-             f"tran 0.1n {t1:.4f}u {t0:.4f}u 50n uic"]
-    lines += stop_unless(f"time[length(time) - 1] ge {t1 - 0.0001:.4f}u",
-                         "mc: the transient stopped early")
+    lines = ["option reltol=1e-5", "save v(vres) v(dh) v(dl) v(vdd)"]
+    lines += tran_to(t0, t1, "mc: the transient stopped early")
     lines += ["linearize v(vres) v(dh) v(dl) v(vdd)", "let vh = v(vdd)[10]/2"]
     for k in range(1, cycles):
         lines += [f"let vres{k} = v(vres)[{(k + 1) * 1000 - 3}]",
@@ -76,9 +79,8 @@ def gain_main(cycles):
 def decide_main():
     """Cycle 0 decides DH, cycle 1 DL, each read 30 ns into its P2."""
     t0 = T0_DECIDE * 1e6
-    return "\n".join(["save v(dh) v(dl) v(vdd)", f"tran 0.1n {t0 + 0.185:.4f}u {t0:.4f}u 50n uic"]
-                     + stop_unless(f"time[length(time) - 1] ge {t0 + 0.1849:.4f}u",
-                                   "mc: the transient stopped early")
+    return "\n".join(["save v(dh) v(dl) v(vdd)"]
+                     + tran_to(t0, t0 + 0.185, "mc: the transient stopped early")
                      + ["linearize v(dh) v(dl) v(vdd)",
                         "let vh = v(vdd)[10]/2"]
                      + [line for k, node in enumerate(("dh", "dl"))
@@ -93,8 +95,9 @@ def main():
 
     # Gain: dummy cycle, then the four points.
     levels = [GAIN_POINTS[0]] + GAIN_POINTS
-    want = [f"vres{k}" for k in range(1, 5)] + [f"d{k}" for k in range(1, 5)]
+    want = [f"vres{k}" for k in range(1, 5)] + [f"d{k}" for k in range(1, 5)] + ["retries"]
     fig = simulate(levels, gain_main(len(levels)), "gain", want, T0_GAIN)
+    retries = fig["retries"]
     errors = {}
     for name, (a, b), d in (("d_minus", (1, 2), -1), ("d_plus", (3, 4), 1)):
         if fig[f"d{a}"] != d or fig[f"d{b}"] != d:
@@ -108,7 +111,10 @@ def main():
 
     # Thresholds: both bisections in lock-step, one run deciding DH and then DL.
     def decide(vs):
-        f = simulate(vs, decide_main(), "thr", ["bit0", "margin0", "bit1", "margin1"], T0_DECIDE)
+        nonlocal retries
+        f = simulate(vs, decide_main(), "thr", ["bit0", "margin0", "bit1", "margin1", "retries"],
+                     T0_DECIDE)
+        retries += f["retries"]
         for k, node in enumerate(("dh", "dl")):
             if f[f"margin{k}"] < 0.3:
                 sys.exit(f"mc: {node} at VIN = {vs[k]:.5f} V is not a valid logic level "
@@ -120,6 +126,7 @@ def main():
         print(f"thr_{label}_v = {est:.6f}")
         print(f"thr_{label}_err_mv = {abs(est - ideal) * 1e3:.4f}")
         print(f"thr_{label}_runs = {len(decisions)}")
+    print(f"power_up_retries = {retries:g}")
 
 
 if __name__ == "__main__":

@@ -14,6 +14,7 @@ bugle-mdac residue bench
 Bvk vk 0 V={0.24 + 0.024*max(0, floor((time - t0)/tper) - 1)}
 
 .control
+let retries = 0
 save v(vres) v(dh) v(dl) v(vk) i(vrefp) i(vcm) i(vrefn) i(vsum) v(vdd)
 
 * Power-up, then 27 cycles
@@ -22,9 +23,20 @@ save v(vres) v(dh) v(dl) v(vk) i(vrefp) i(vcm) i(vrefn) i(vsum) v(vdd)
 * the 150 us that the op-amp's keeper needs; only the cycles are kept. RELTOL 1e-3 blurs VRES at
 * 0.84 V by about 0.8 mV, so the run uses 1e-5.
 * The step is capped at 50 ns; in the cycles the clock's edges set it. Against the 5 ns cap used
-* before, with the references held from 0 V, the residue at ss_hot moved by 0.8 uV.
+* before, with the references held from 0 V, the residue at ss_hot moved by 0.8 uV. About one
+* power-up in a hundred stops at that cap (timestep too small, as the logic resolves near
+* VDD = 0.45 V); it runs once more at 5 ns, and the deck prints how many did.
 option reltol=1e-5
 tran 0.1n 152.7u 150u 50n uic
+let ok = 0
+if time[length(time) - 1] ge 152.6999u
+  let ok = 1
+end
+if ok eq 0
+  let retries = retries + 1
+  reset
+  tran 0.1n 152.7u 150u 5n uic
+end
 let ran = 0
 if time[length(time) - 1] ge 152.6999u
   let ran = 1
@@ -93,5 +105,7 @@ let ifeed_refn_ua = vecmax(irefn)
 let ifeed_sum_ua = vecmax(isum)
 print err_max_mv err_d1_mv d_wrong
 print ifeed_refp_ua ifeed_cm_ua ifeed_refn_ua ifeed_sum_ua
+let power_up_retries = retries
+print power_up_retries
 .endc
 .end

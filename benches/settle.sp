@@ -13,13 +13,23 @@ bugle-mdac settle bench
 Bvk vk 0 V=0.84
 
 .control
+let retries = 0
 save v(vres)
 
 * Power-up, then the held cycle
-* From 0 V with supply and bias ramped, as in the residue bench (DR12). The step is capped at
-* 50 ns, as there.
+* From 0 V with supply and bias ramped, the step capped at 50 ns and a stopped power-up run
+* again at 5 ns, as in the residue bench (DR12).
 option reltol=1e-5
 tran 0.1n 190.05u 150u 50n uic
+let ok = 0
+if time[length(time) - 1] ge 190.0499u
+  let ok = 1
+end
+if ok eq 0
+  let retries = retries + 1
+  reset
+  tran 0.1n 190.05u 150u 5n uic
+end
 
 * No figure unless the run reached its end
 let ran = 0
@@ -49,5 +59,7 @@ meas tran vlate2 avg v(vres) from=185.05u to=190.05u
 let drift_mv_per_us = (vlate2 - vlate1)*1e3/5
 let drift_phase_mv = abs(drift_mv_per_us)*0.048
 print drift_mv_per_us drift_phase_mv
+let power_up_retries = retries
+print power_up_retries
 .endc
 .end

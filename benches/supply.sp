@@ -13,12 +13,22 @@ bugle-mdac supply bench
 Bvk vk 0 V={floor((time - t0)/tper) < 2 ? 0.30 : (floor((time - t0)/tper) < 3 ? 0.54 : 0.80)}
 
 .control
+let retries = 0
 save i(vdd)
 
 * Power-up, then four cycles
-* From 0 V with supply and bias ramped, and the step capped at 50 ns, as in the residue bench
-* (DR12).
+* From 0 V with supply and bias ramped, the step capped at 50 ns and a stopped power-up run
+* again at 5 ns, as in the residue bench (DR12).
 tran 0.1n 150.4u 150u 50n uic
+let ok = 0
+if time[length(time) - 1] ge 150.3999u
+  let ok = 1
+end
+if ok eq 0
+  let retries = retries + 1
+  reset
+  tran 0.1n 150.4u 150u 5n uic
+end
 
 * No figure unless the run reached its end
 let ran = 0
@@ -34,5 +44,7 @@ end
 meas tran iavg avg i(vdd) from=150.1u to=150.4u
 let idd_ma = abs(iavg)*1e3
 print idd_ma
+let power_up_retries = retries
+print power_up_retries
 .endc
 .end

@@ -17,11 +17,13 @@ Bkc kc 0 V={floor((time - t0)/tper)}
 Bvk vk 0 V={seq < 0.5 ? (v(kc) < 0.5 ? 0.615 + odh : 0.465 + odl) : (v(kc) < 1.5 ? 0.6149 : v(kc) < 2.5 ? 0.6151 : v(kc) < 3.5 ? 0.4649 : v(kc) < 4.5 ? 0.4651 : v(kc) < 5.5 ? 0.615 + thh - 50u : v(kc) < 6.5 ? 0.615 + thh + 50u : v(kc) < 7.5 ? 0.465 + thl - 50u : 0.465 + thl + 50u)}
 
 .control
+let retries = 0
 option reltol=1e-5
 
 * Every run powers up from 0 V with supply and bias ramped (DR12): 15 us for the bisection, whose
 * decisions need only the comparators and the ladder, and 150 us, the keeper's settling, for the
-* eight points.
+* eight points. The step is capped at 50 ns, and a stopped power-up runs again at 5 ns, as in
+* the residue bench.
 
 * Thresholds in the stage by bisection, 8 steps over +-10 mV
 * cmp_n decides in cycle 0 and cmp_p in cycle 1, each read 8 ns into its P2.
@@ -38,6 +40,15 @@ while n < 8
   reset
   save v(dh) v(dl) v(vdd)
   tran 0.1n 15.158u 15u 50n uic
+  let ok = 0
+  if time[length(time) - 1] ge 15.1579u
+    let ok = 1
+  end
+  if ok eq 0
+    let retries = retries + 1
+    reset
+    tran 0.1n 15.158u 15u 5n uic
+  end
   if time[length(time) - 1] lt 15.1579u
     echo "threshold_edge: a bisection run stopped early, no figure"
     quit 1
@@ -82,6 +93,15 @@ reset
 save v(vres) v(dh) v(dl) v(vk) v(vdd) v(xdut.doneh) v(xdut.donel) v(xdut.xdac.gt) v(xdut.p2)
 + v(xdut.xdac.gpb) v(xdut.xdac.gm) v(xdut.xdac.gn)
 tran 0.1n 150.9u 150u 50n uic
+let ok = 0
+if time[length(time) - 1] ge 150.8999u
+  let ok = 1
+end
+if ok eq 0
+  let retries = retries + 1
+  reset
+  tran 0.1n 150.9u 150u 5n uic
+end
 
 * No figure unless the run reached its end
 let ran = 0
@@ -164,5 +184,7 @@ end
 let edge_err_max_mv = vecmax(errs)
 let edge_invalid = mean(invalid)*8
 print edge_err_max_mv edge_invalid edge_tdec_ns edge_fallbacks
+let power_up_retries = retries
+print power_up_retries
 .endc
 .end

@@ -217,17 +217,19 @@ were 17700 of about 21000 core-seconds: each ran 9 decisions per comparator, eve
 15 us power-up at a step capped at 5 ns. Fix: the mismatch bench bisects both thresholds in
 lock-step, one run deciding DH in its first cycle and DL in its second, and the stage decks cap
 the step at 50 ns. In `signoff sim signoff/mdac.toml mc --samples 3` the three samples gave the
-same thresholds as before and gain errors within 0.0003 %, in 231 s against 600 s each
-(3bc7e58 and after). A fresh-clone CI run of 3bc7e58 took 1664 s.
+same thresholds as before and gain errors within 0.0003 %, in 231 s against 600 s each.
 
-**Power-up stopped while VDD passed about 0.45 V.** With the step capped at 100 ns, and in that
-CI run of 3bc7e58 at 20 ns (sample 21 of 30), a decision run stopped at 4.1 to 4.3 us with
-"timestep too small" at VREFP, as the phase generator and the DAC's logic resolved. The fixture
-held the references at 0.84, 0.54 and 0.24 V from 0 V, above the ramping supply, so the DAC's
-PMOS switches were driven on from the source side. Fix: in a power-up the fixture ramps the
-references and VIN with the supply, as buffers on the same supply would. Both failing runs then
-completed, at 20, 50 and 100 ns caps. The residue at ss_hot moved by 0.8 uV against the 5 ns cap
-with held references (`signoff sim signoff/mdac.toml residue --corner ss_hot`).
+**Power-up runs stopped while VDD passed about 0.45 V.** At a 100 ns cap (sample 1 of 3, a
+`signoff sim` run), a 20 ns cap (sample 21 of 30, the CI run of 3bc7e58) and a 50 ns cap with
+the references ramped (samples 17, 22 and 23, the CI run of f68d8a7), a mismatch decision run
+stopped at 3.9 to 4.3 us: "timestep too small", trouble at VREFP, as the phase generator and the
+DAC's logic resolved. Each of those runs completes when anything in the numerics changes: sample
+17's with trap in place of gear, without rshunt, or with a 5 or 20 ns cap. The cause inside
+ngspice's Newton iteration was not found. Ramping the references with the supply (first taken
+for the cause, since held at 0.84 V they drive the DAC's PMOS switches on from the source side)
+did not remove it. Fix: every power-up deck runs a stopped run once more at a 5 ns cap, the cap
+the decks used before without a stop in two whole CI runs, and prints the count as
+power_up_retries (mc.py: tran_to).
 
 ## Crossings of the specification's ranges
 
