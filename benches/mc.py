@@ -14,7 +14,8 @@ from bugle.worst import worst  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VTH_HI, VTH_LO = 0.615, 0.465
-SPAN, RESOLUTION = 0.080, 0.0005
+# The bracket reaches 4 mV past the 60 mV limit: a threshold outside it fails the sample.
+SPAN, RESOLUTION = 0.064, 0.001
 GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 

@@ -22,7 +22,8 @@ def steps_for(lo, hi, resolution):
     """The count of halvings that takes the bracket hi - lo under resolution."""
     if not (resolution > 0 and hi > lo):
         raise ValueError(f"need hi > lo and resolution > 0, got {lo}, {hi}, {resolution}")
-    return max(0, math.ceil(math.log2((hi - lo) / resolution)))
+    # 1e-9 keeps a ratio that is a power of two in decimal (0.128 / 0.001) from one more step
+    return max(0, math.ceil(math.log2((hi - lo) / resolution) - 1e-9))
 
 
 def find_thresholds(decide_all, brackets, resolution):

@@ -88,7 +88,8 @@ extracted), and other runs give their command. A row that is not met stands in
      - No operating point at ff, 1.08 V, -40 C
      - High
      - Output latches cleared while the comparators track; stage benches start from power-up
-       instead of a DC operating point
+       instead of a DC operating point, with the references ramped with the supply; a power-up
+       that stops in ngspice runs once more at a 5 ns step cap, counted as power_up_retries
      - Every stage bench at every corner, CI; ``signoff sim ... --corner ff_cold --at vdd=1.08``
    * - DR13
      - Start-up set by the keeper's 4 nA integrator
@@ -104,8 +105,7 @@ extracted), and other runs give their command. A row that is not met stands in
      - DAC legs closed after a fixed delay
      - Medium
      - Legs close on both comparators' completion, with a fallback delay to the VCM leg
-     - ``phasegen_t`` (row dac_connection), per-corner runs in the design notes (its operating
-       point failed in the CI run at ss_cold and ff_cold; the bench now starts from 0 V)
+     - ``phasegen_t`` (row dac_connection), CI: 1.66 to 3.59 ns against 4 ns
    * - DR16
      - No wire loads on the schematic
      - Medium

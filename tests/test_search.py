@@ -57,5 +57,6 @@ def test_decide_must_return_a_bool():
 
 def test_steps_for():
     assert steps_for(0.535, 0.695, 0.0005) == 9
+    assert steps_for(0.615 - 0.064, 0.615 + 0.064, 0.001) == 7
     with pytest.raises(ValueError):
         steps_for(0.5, 0.5, 0.001)
