@@ -25,7 +25,7 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 T0_GAIN, T0_DECIDE = 150e-6, 15e-6
 
 
-# The step is capped at 50 ns, and a run that stops in the power-up runs once more at 5 ns and
+# The step is capped at 1 us, and a run that stops in the power-up runs once more at 5 ns and
 # counts as a retry, as in the residue bench. A deck stops with exit code 1, and prints no figure,
 # unless its analysis ran to the end.
 
@@ -33,7 +33,7 @@ T0_GAIN, T0_DECIDE = 150e-6, 15e-6
 def tran_to(t_start_us, t_stop_us, message):
     reached = f"time[length(time) - 1] ge {t_stop_us - 0.0001:.4f}u"
     run = f"tran 0.1n {t_stop_us:.4f}u {t_start_us:.4f}u"
-    return [f"{run} 50n uic", "let ok = 0", f"if {reached}", "let ok = 1", "end",
+    return [f"{run} 1u uic", "let ok = 0", f"if {reached}", "let ok = 1", "end",
             "if ok eq 0", "reset", f"{run} 5n uic", "let retries = 1", "else", "let retries = 0",
             "end", "let ran = 0", f"if {reached}", "let ran = 1", "end",
             "if ran eq 0", f'echo "{message}, no figure"', "quit 1", "end", "print retries"]

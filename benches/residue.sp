@@ -22,12 +22,13 @@ save v(vres) v(dh) v(dl) v(vk) i(vrefp) i(vcm) i(vrefn) i(vsum) v(vdd)
 * operating-point search fails on the whole stage at several corners (DR12). CLK holds P1 for
 * the 150 us that the op-amp's keeper needs; only the cycles are kept. RELTOL 1e-3 blurs VRES at
 * 0.84 V by about 0.8 mV, so the run uses 1e-5.
-* The step is capped at 50 ns; in the cycles the clock's edges set it. Against the 5 ns cap used
-* before, with the references held from 0 V, the residue at ss_hot moved by 0.8 uV. About one
-* power-up in a hundred stops at that cap (timestep too small, as the logic resolves near
-* VDD = 0.45 V); it runs once more at 5 ns, and the deck prints how many did.
+* The step is capped at 1 us: the fixture guides it through the supply ramp, and in the cycles
+* the clock's edges set it. Against the 5 ns cap used before, with the references held from
+* 0 V, the residue at ss_hot moved by 0.7 uV. About one power-up in fifty stops in ngspice
+* (timestep too small, as the logic resolves near VDD = 0.45 V); it runs once more at a 5 ns cap,
+* and the deck prints how many did.
 option reltol=1e-5
-tran 0.1n 152.7u 150u 50n uic
+tran 0.1n 152.7u 150u 1u uic
 let ok = 0
 if time[length(time) - 1] ge 152.6999u
   let ok = 1

@@ -17,10 +17,10 @@ let retries = 0
 save v(vres)
 
 * Power-up, then the held cycle
-* From 0 V with supply and bias ramped, the step capped at 50 ns and a stopped power-up run
+* From 0 V with supply and bias ramped, the step capped at 1 us and a stopped power-up run
 * again at 5 ns, as in the residue bench (DR12).
 option reltol=1e-5
-tran 0.1n 190.05u 150u 50n uic
+tran 0.1n 190.05u 150u 1u uic
 let ok = 0
 if time[length(time) - 1] ge 190.0499u
   let ok = 1

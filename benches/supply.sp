@@ -17,9 +17,9 @@ let retries = 0
 save i(vdd)
 
 * Power-up, then four cycles
-* From 0 V with supply and bias ramped, the step capped at 50 ns and a stopped power-up run
+* From 0 V with supply and bias ramped, the step capped at 1 us and a stopped power-up run
 * again at 5 ns, as in the residue bench (DR12).
-tran 0.1n 150.4u 150u 50n uic
+tran 0.1n 150.4u 150u 1u uic
 let ok = 0
 if time[length(time) - 1] ge 150.3999u
   let ok = 1

@@ -22,7 +22,7 @@ option reltol=1e-5
 
 * Every run powers up from 0 V with supply and bias ramped (DR12): 15 us for the bisection, whose
 * decisions need only the comparators and the ladder, and 150 us, the keeper's settling, for the
-* eight points. The step is capped at 50 ns, and a stopped power-up runs again at 5 ns, as in
+* eight points. The step is capped at 1 us, and a stopped power-up runs again at 5 ns, as in
 * the residue bench.
 
 * Thresholds in the stage by bisection, 8 steps over +-10 mV
@@ -39,7 +39,7 @@ while n < 8
   alterparam odl = $&ml
   reset
   save v(dh) v(dl) v(vdd)
-  tran 0.1n 15.158u 15u 50n uic
+  tran 0.1n 15.158u 15u 1u uic
   let ok = 0
   if time[length(time) - 1] ge 15.1579u
     let ok = 1
@@ -92,7 +92,7 @@ alterparam t0 = 150u
 reset
 save v(vres) v(dh) v(dl) v(vk) v(vdd) v(xdut.doneh) v(xdut.donel) v(xdut.xdac.gt) v(xdut.p2)
 + v(xdut.xdac.gpb) v(xdut.xdac.gm) v(xdut.xdac.gn)
-tran 0.1n 150.9u 150u 50n uic
+tran 0.1n 150.9u 150u 1u uic
 let ok = 0
 if time[length(time) - 1] ge 150.8999u
   let ok = 1

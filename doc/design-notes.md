@@ -215,9 +215,13 @@ P1 falls.
 **CI took 53 minutes (make test 3195 s in the CI run of dd5c5bf).** The 30 mismatch samples
 were 17700 of about 21000 core-seconds: each ran 9 decisions per comparator, every one its own
 15 us power-up at a step capped at 5 ns. Fix: the mismatch bench bisects both thresholds in
-lock-step, one run deciding DH in its first cycle and DL in its second, and the stage decks cap
-the step at 50 ns. In `signoff sim signoff/mdac.toml mc --samples 3` the three samples gave the
-same thresholds as before and gain errors within 0.0003 %, in 231 s against 600 s each.
+lock-step, one run deciding DH in its first cycle and DL in its second, over +-64 mV to 1 mV
+(9 runs, not 2 x 11); the stage fixture puts step corners every 100 ns through the supply ramp
+and the decks cap the step at 1 us, so the 140 us hold after the ramp takes about 150 steps in
+place of 2800 (a gain run: 6366 steps, against 9083 at a 50 ns cap). In `signoff sim
+signoff/mdac.toml mc --samples 3` the three samples gave thresholds within the resolution of
+those before and gain errors within 0.0003 %. The residue at ss_hot moved by 0.7 uV against the
+5 ns cap (`signoff sim signoff/mdac.toml residue --corner ss_hot`).
 
 **Power-up runs stopped while VDD passed about 0.45 V.** At a 100 ns cap (sample 1 of 3, a
 `signoff sim` run), a 20 ns cap (sample 21 of 30, the CI run of 3bc7e58) and a 50 ns cap with
