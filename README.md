@@ -34,7 +34,7 @@ The core (`cells/ota.sp`, with Cc1, Cc2, Rf and the keeper's capacitor) is drawn
 device generators by `layout/ota.tcl`. Its area from signoff (ota.area_um2) is 74945 um2.
 The kit's DRC deck that signoff runs in full, including the latch-up tie distance (LU.b) and the
 wide-metal spacing rules, reports no violation, and LVS matches (`signoff run signoff/ota.toml`
-in the CI run of commit dd5c5bf, SIGNOFF PASS). The bias block, the capacitor array, the
+in the CI run of commit 4c72c22, SIGNOFF PASS). The bias block, the capacitor array, the
 comparators, the ladder and the phase generator are not drawn and carry estimated wire loads.
 
 ![Op-amp core layout](doc/ota_layout.png)
@@ -45,16 +45,16 @@ comparators, the ladder and the phase generator are not drawn and carry estimate
 |---|---|---|---|---|---|---|---|---|
 | dc_gain | opamp_ol.dc_gain_db | 100.7 | 103.9 | 97.89 | 103.6 | 94.63 | >= 75 dB | extracted op-amp core |
 | phase_margin | loop.pm_deg | 91.1 | 100.7 | 92.27 | 89.19 | 82.2 | >= 50 deg | extracted op-amp core |
-| residue_error | residue.err_max_mv | 0.2554 | 0.2251 | 0.4236 | 0.3099 | 0.3002 | <= 0.55 mV | extracted op-amp core |
+| residue_error | residue.err_max_mv | 0.2544 | 0.2244 | 0.4228 | 0.31 | 0.2972 | <= 0.55 mV | extracted op-amp core |
 | gain_error_mc | mc.gain_err_pct |  | 0.07409 (worst of 30) |  |  |  | <= 0.1 % | extracted op-amp core |
-| threshold_hi_mc | mc.thr_hi_err_mv |  | 13.28 (worst of 30) |  |  |  | <= 60 mV | extracted op-amp core |
-| threshold_lo_mc | mc.thr_lo_err_mv |  | 6.719 (worst of 30) |  |  |  | <= 60 mV | extracted op-amp core |
+| threshold_hi_mc | mc.thr_hi_err_mv |  | 13.5 (worst of 30) |  |  |  | <= 60 mV | extracted op-amp core |
+| threshold_lo_mc | mc.thr_lo_err_mv |  | 6.5 (worst of 30) |  |  |  | <= 60 mV | extracted op-amp core |
 | input_noise | model.noise_in_uv |  |  |  |  |  | <= 150 uV rms | not measured |
 | supply_current | supply.idd_ma | 0.9735 |  |  |  |  | <= 1.7 mA | extracted op-amp core |
 | model_match | model.match_err_mv |  |  |  |  |  | <= 0.2 mV | not measured |
 | dc_gain_stretch | opamp_ol.dc_gain_db | 100.7 |  |  |  |  | >= 85 dB (stretch) | extracted op-amp core |
 | pipeline_sndr_stretch | model.sndr_db |  |  |  |  |  | >= 58 dB (stretch) | not measured |
-| residue_typ | residue.err_max_mv | 0.2554 |  |  |  |  | <= 0.55 mV | extracted op-amp core |
+| residue_typ | residue.err_max_mv | 0.2544 |  |  |  |  | <= 0.55 mV | extracted op-amp core |
 | reset_phase_margin | p1_loop.p1_pm_deg | 63.78 | 76.41 | 68.79 | 55.3 | 56.81 | >= 50 deg | extracted op-amp core |
 | startup_time | startup.t_ready_us | 96.7 | 119.4 | 103.1 | 82.1 | 72.65 | <= 1000 us | extracted op-amp core |
 | logic_mismatches | logic.mismatches |  |  |  |  |  | <= 0 words | not measured |
@@ -62,45 +62,46 @@ comparators, the ladder and the phase generator are not drawn and carry estimate
 | flow_setup_slack | flow.setup_slack_ns |  |  |  |  |  | >= 0 ns | not measured |
 | flow_hold_slack | flow.hold_slack_ns |  |  |  |  |  | >= 0 ns | not measured |
 | flow_route_violations | flow.route_violations |  |  |  |  |  | <= 0 violations | not measured |
-| vd_span | opamp_ol.vd_span_uv | 5.71 | 3.993 | 8.18 | 4.049 | 11.6 | <= 60 uV | extracted op-amp core |
-| doublet_tail | doublet.tail_mv | 0.08497 | 0.06123 | 0.06725 | 0.1021 | 0.0851 | <= 0.05 mV | extracted op-amp core |
-| leak_phase | settle.drift_phase_mv | 0.003087 | 0.0004896 | 0.0008746 | 0.009465 | 0.01801 | <= 0.05 mV | extracted op-amp core |
-| threshold_edge_residue | threshold_edge.edge_err_max_mv | 0.1465 | 0.1839 | 0.3938 | 0.1872 | 0.1642 | <= 0.55 mV | extracted op-amp core |
+| threshold_edge_residue | threshold_edge.edge_err_max_mv | 0.1471 | 0.1873 | 0.4083 | 0.1937 | 0.1765 | <= 0.55 mV | extracted op-amp core |
 | threshold_edge_valid | threshold_edge.edge_invalid | 0 | 1 | 1 | 0 | 0 | <= 0 decisions | extracted op-amp core |
-| feed_refp | residue.ifeed_refp_ua | 0.0006902 | 0.01059 | 0.02536 | 0.0004677 | 0.001777 | <= 0.1 uA | extracted op-amp core |
-| feed_vcm | residue.ifeed_cm_ua | 0.0003274 | 0.009151 | 0.01106 | 0.0009174 | 0.003175 | <= 0.1 uA | extracted op-amp core |
-| feed_refn | residue.ifeed_refn_ua | 0.0003314 | 0.00957 | 0.01224 | 0.0005883 | 0.002492 | <= 0.1 uA | extracted op-amp core |
-| feed_vsum | residue.ifeed_sum_ua | 0.0006029 | 0.001596 | 0.00413 | 0.0008715 | 0.001166 | <= 0.1 uA | extracted op-amp core |
-| ron_vin | switch_ron.ron_vin_ohm | 252 | 757.1 | 503.8 | 134.4 | 178 | <= 1000 ohm | schematic |
-| ron_cf | switch_ron.ron_cf_ohm | 81.53 | 233.1 | 161.2 | 43.95 | 58.39 | <= 300 ohm | schematic |
-| ron_refp | switch_ron.ron_refp_ohm | 544.3 | 561 | 627 | 447.6 | 495.3 | <= 1000 ohm | schematic |
-| ron_vcm | switch_ron.ron_cm_ohm | 272.1 | 633.8 | 638.1 | 133.4 | 212.2 | <= 1000 ohm | schematic |
-| ron_refn | switch_ron.ron_refn_ohm | 299.8 | 410.8 | 507.1 | 199.3 | 280.6 | <= 1000 ohm | schematic |
-| nonoverlap_min | phasegen_t.nonov12_ns |  |  |  |  |  | >= 0.5 ns | not measured |
-| nonoverlap_max | phasegen_t.nonov12_ns |  |  |  |  |  | <= 2 ns | not measured |
-| p1e_lead | phasegen_t.p1e_lead_ns |  |  |  |  |  | >= 0.3 ns | not measured |
-| dac_connection | phasegen_t.tdec_ns |  |  |  |  |  | <= 4 ns | not measured |
+| nonoverlap_min | phasegen_t.nonov12_ns | 0.984 | 1.17 | 1.532 | 0.647 | 0.9153 | >= 0.5 ns | schematic |
+| nonoverlap_max | phasegen_t.nonov12_ns | 0.984 | 1.17 | 1.532 | 0.647 | 0.9153 | <= 2 ns | schematic |
+| p1e_lead | phasegen_t.p1e_lead_ns | 0.5344 | 0.646 | 0.8105 | 0.3543 | 0.4778 | >= 0.3 ns | schematic |
+| dac_connection | phasegen_t.tdec_ns | 2.418 | 2.702 | 3.585 | 1.658 | 2.315 | <= 4 ns | schematic |
 | cmp_decision_hi | cmp_t.tdec_hi_ns | 0.55 | 0.94 | 0.87 | 0.39 | 0.41 | <= 3 ns | schematic |
 | cmp_decision_lo | cmp_t.tdec_lo_ns | 0.83 | 1.99 | 1.54 | 0.51 | 0.55 | <= 3 ns | schematic |
 | cmp_valid | cmp_t.q_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | schematic |
 | ladder_tap_hi | cmp_t.vth_hi_err_mv | 0.9951 | 0.915 | 0.8992 | 1.109 | 1.09 | <= 2 mV | schematic |
 | ladder_tap_lo | cmp_t.vth_lo_err_mv | 0.9949 | 0.9147 | 0.899 | 1.109 | 1.091 | <= 2 mV | schematic |
+| vd_span | opamp_ol.vd_span_uv | 5.71 | 3.993 | 8.18 | 4.049 | 11.6 | <= 60 uV | extracted op-amp core |
+| doublet_tail | doublet.tail_mv | 0.08497 | 0.06123 | 0.06725 | 0.1021 | 0.0851 | <= 0.05 mV | extracted op-amp core |
+| leak_phase | settle.drift_phase_mv | 0.003099 | 0.0004925 | 0.0009312 | 0.009574 | 0.01857 | <= 0.05 mV | extracted op-amp core |
+| feed_refp | residue.ifeed_refp_ua | 0.0008428 | 0.01059 | 0.02536 | 0.0004815 | 0.002034 | <= 0.1 uA | extracted op-amp core |
+| feed_vcm | residue.ifeed_cm_ua | 0.0003224 | 0.009195 | 0.01104 | 0.0008981 | 0.003283 | <= 0.1 uA | extracted op-amp core |
+| feed_refn | residue.ifeed_refn_ua | 0.0003677 | 0.009572 | 0.01224 | 0.0005348 | 0.002508 | <= 0.1 uA | extracted op-amp core |
+| feed_vsum | residue.ifeed_sum_ua | 0.0005846 | 0.001597 | 0.00413 | 0.0008739 | 0.001235 | <= 0.1 uA | extracted op-amp core |
+| ron_vin | switch_ron.ron_vin_ohm | 252 | 757.1 | 503.8 | 134.4 | 178 | <= 1000 ohm | schematic |
+| ron_cf | switch_ron.ron_cf_ohm | 81.53 | 233.1 | 161.2 | 43.95 | 58.39 | <= 300 ohm | schematic |
+| ron_refp | switch_ron.ron_refp_ohm | 544.3 | 561 | 627 | 447.6 | 495.3 | <= 1000 ohm | schematic |
+| ron_vcm | switch_ron.ron_cm_ohm | 272.1 | 633.8 | 638.1 | 133.4 | 212.2 | <= 1000 ohm | schematic |
+| ron_refn | switch_ron.ron_refn_ohm | 299.8 | 410.8 | 507.1 | 199.3 | 280.6 | <= 1000 ohm | schematic |
 | decision_on_held_vin | case2_release.wrong_held | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | schematic |
 
-Generated by tools/results_table.py from the CI run of commit dd5c5bf on a fresh clone (.ci/run, 2026-12-25, make test 3195 s on 8 cores).
+Generated by tools/results_table.py from the CI run of commit 4c72c22 on a fresh clone (.ci/run, 2026-12-25, make test 1554 s on 8 cores).
 
 An empty cell is a corner the row does not apply to (the specification sets supply current and
 the stretch at tt, mismatch at ss_cold), or a row that was not measured. "Extracted op-amp core"
 marks rows whose bench simulates the drawn core from its extracted netlist, with the other blocks
 as schematics with estimated wire loads. The mismatch rows show the worst of 30 samples at
-ss, -40 C, 1.08 V.
+ss, -40 C, 1.08 V, with the kit's mismatch libraries for MOS devices, resistors and capacitors
+(the keeper and the changed stage 2 among them): gain error 0.0741 %, 0.026 % inside its limit,
+and threshold errors 13.5 and 6.5 mV, 46.5 and 53.5 mV inside theirs.
 
 Unmet in that run, each listed in `signoff/pending` with its reason: the own rows doublet_tail
 (every corner, 0.061 to 0.102 mV against 0.05 mV) and threshold_edge_valid (one decision at
-ss_cold and one at ss_hot). The four phasegen_t rows were not measured there, because the bench's
-operating point failed at ss_cold and ff_cold. That bench now starts each run from 0 V, and its
-rows are met at every corner in `signoff sim` runs after that change (figures in the design
-notes); no whole CI run has been made since.
+ss_cold and one at ss_hot). Every other row that was measured is met. In that run two of the 30
+mismatch samples (7 and 29) each had one power-up run stop in ngspice and run again at a 5 ns
+step cap (power_up_retries = 1); every other stage run needed none.
 
 ## Sign-off
 
@@ -128,10 +129,9 @@ Other targets:
     make model | datasheet        not built yet: they stop with a message
 
 `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints
-`signoff/pending`. On a fresh clone of dd5c5bf its `make test` took 3195 s on 8 cores,
-over the 30 minutes aimed at, mostly in the stage benches' 150 us power-up and the 30 mismatch
-samples. signoff/ota.toml ended SIGNOFF PASS and signoff/mdac.toml SIGNOFF FAIL on the
-phasegen_t operating point, mended after that run.
+`signoff/pending`. On a fresh clone of 4c72c22 its `make test` took 1554 s (26 minutes) on
+8 cores, and the whole `.ci/run` 1562 s. signoff/ota.toml ended SIGNOFF PASS and
+signoff/mdac.toml SIGNOFF OPEN, with every failed item listed in `signoff/pending`.
 
 Benches are plain ngspice decks in `benches/`, with the stage's fixture in
 `benches/fixtures/stage.sp`. The stage benches start from 0 V with the supply and bias ramped and

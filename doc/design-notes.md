@@ -221,7 +221,8 @@ and the decks cap the step at 1 us, so the 140 us hold after the ramp takes abou
 place of 2800 (a gain run: 6366 steps, against 9083 at a 50 ns cap). In `signoff sim
 signoff/mdac.toml mc --samples 3` the three samples gave thresholds within the resolution of
 those before and gain errors within 0.0003 %. The residue at ss_hot moved by 0.7 uV against the
-5 ns cap (`signoff sim signoff/mdac.toml residue --corner ss_hot`).
+5 ns cap (`signoff sim signoff/mdac.toml residue --corner ss_hot`). With these changes `make
+test` took 1554 s in the CI run of 4c72c22 on a fresh clone, 8 cores.
 
 **Power-up runs stopped while VDD passed about 0.45 V.** At a 100 ns cap (sample 1 of 3, a
 `signoff sim` run), a 20 ns cap (sample 21 of 30, the CI run of 3bc7e58) and a 50 ns cap with
@@ -255,7 +256,6 @@ crossing was kept as a row.
 | phasegen_t, nonov12_ns (0.5 to 2) | 0.82 | 1.15 | 0.85 | 1.17 | 0.91 |
 | phasegen_t, p1e_lead_ns (>= 0.3) | 0.44 | 0.63 | 0.49 | 0.65 | 0.48 |
 | case2_release, wrong_held (0) | 0 | 0 | 0 | 0 | 0 |
-
 | cmp_t, tdec_lo_ns (<= 3) | 0.74 | 0.89 | 0.96 | 2.07 | 0.55 |
 | cmp_t, q_invalid (0) | 0 | 0 | 0 | 0 | 0 |
 
