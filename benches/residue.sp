@@ -23,10 +23,10 @@ save v(vres) v(dh) v(dl) v(vk) i(vrefp) i(vcm) i(vrefn) i(vsum) v(vdd)
 * the 150 us that the op-amp's keeper needs; only the cycles are kept. RELTOL 1e-3 blurs VRES at
 * 0.84 V by about 0.8 mV, so the run uses 1e-5.
 * The step is capped at 1 us: the fixture guides it through the supply ramp, and in the cycles
-* the clock's edges set it. Against the 5 ns cap used before, with the references held from
-* 0 V, the residue at ss_hot moved by 0.7 uV. About one power-up in fifty stops in ngspice
-* (timestep too small, as the logic resolves near VDD = 0.45 V); it runs once more at a 5 ns cap,
-* and the deck prints how many did.
+* the clock's edges set it. Against the 5 ns cap used before, the residue at ss_hot moved by
+* 0.7 uV. A few power-ups stop in ngspice (timestep too small, as the logic resolves near
+* VDD = 0.45 V: two of about 350 in the CI run of 4c72c22); a stopped one runs once more at a
+* 5 ns cap, and the deck prints how many did.
 option reltol=1e-5
 tran 0.1n 152.7u 150u 1u uic
 let ok = 0

@@ -213,16 +213,21 @@ follows a preceding stage: it heads back to 0.25 V at 120 V/us from 0.5 ns after
 P1 falls.
 
 **CI took 53 minutes (make test 3195 s in the CI run of dd5c5bf).** The 30 mismatch samples
-were 17700 of about 21000 core-seconds: each ran 9 decisions per comparator, every one its own
-15 us power-up at a step capped at 5 ns. Fix: the mismatch bench bisects both thresholds in
-lock-step, one run deciding DH in its first cycle and DL in its second, over +-64 mV to 1 mV
-(9 runs, not 2 x 11); the stage fixture puts step corners every 100 ns through the supply ramp
-and the decks cap the step at 1 us, so the 140 us hold after the ramp takes about 150 steps in
-place of 2800 (a gain run: 6366 steps, against 9083 at a 50 ns cap). In `signoff sim
-signoff/mdac.toml mc --samples 3` the three samples gave thresholds within the resolution of
-those before and gain errors within 0.0003 %. The residue at ss_hot moved by 0.7 uV against the
-5 ns cap (`signoff sim signoff/mdac.toml residue --corner ss_hot`). With these changes `make
-test` took 1554 s in the CI run of 4c72c22 on a fresh clone, 8 cores.
+were 17700 of about 21000 core-seconds: each ran 11 decision runs per comparator (the two ends
+of +-80 mV and 9 halvings to 0.5 mV), every one its own 15 us power-up at a step capped at 5 ns.
+Fix: the mismatch bench bisects both thresholds in lock-step, one run deciding DH in its first
+cycle and DL in its second, over +-64 mV to 1 mV (9 runs, not 2 x 11); the stage fixture puts
+step corners every 100 ns through the supply ramp and the decks cap the step at 1 us, so the
+140 us hold after the ramp takes about 150 steps in place of 2800 (a gain run: 6366 steps,
+against 9083 at a 50 ns cap). In `signoff sim signoff/mdac.toml mc --samples 3` the three
+samples gave thresholds within the resolution of those before and gain errors within 0.0003 %.
+The residue at ss_hot moved by 0.7 uV against the 5 ns cap (`signoff sim signoff/mdac.toml
+residue --corner ss_hot`). With these changes `make test` took 1554 s in the CI run of 4c72c22
+on a fresh clone, 8 cores.
+
+**The bisection took one halving more than its resolution needs.** The bracket of +-64 mV over
+1 mV, 128, came out in floating point as 128.0000000000001, whose log2 rounded up to 8. Fix: steps_for
+takes 1e-9 off before rounding up (7 halvings; tests/test_search.py).
 
 **Power-up runs stopped while VDD passed about 0.45 V.** At a 100 ns cap (sample 1 of 3, a
 `signoff sim` run), a 20 ns cap (sample 21 of 30, the CI run of 3bc7e58) and a 50 ns cap with
