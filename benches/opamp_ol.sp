@@ -72,6 +72,9 @@ if ran eq 0
   quit 1
 end
 let vd = v(inp) - v(inn)
+let vout = v(out)
+set wr_singlescale
+wrdata opamp_vd.txt vout vd
 meas dc vd25 find vd when v(out)=0.25
 let dvd = abs(vd - vd25)*1e6
 meas dc vd_span_uv max dvd

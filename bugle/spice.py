@@ -75,3 +75,26 @@ def run(deck_text, folder, name, want):
     if missing:
         raise SpiceError(f"{path}: no figure {missing} in the output")
     return {w: figures[w] for w in want}
+
+
+def bench_deck(path, header, netlist, extra=()):
+    """The deck at path, ready to run in another folder: the run's header (models, corner,
+    options) and netlist (the blocks) after the title line, each .include made absolute, and the
+    lines of extra (such as .param overrides) before the control section."""
+    folder = os.path.dirname(os.path.abspath(path))
+    with open(path) as f:
+        lines = f.read().splitlines()
+    if not lines:
+        raise SpiceError(f"{path}: empty deck")
+    out = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        m = re.match(r"^\.include\s+(\S+)\s*$", line, re.I)
+        if m and not os.path.isabs(m.group(1)):
+            line = f".include {os.path.normpath(os.path.join(folder, m.group(1)))}"
+        if line.strip().lower() == ".control":
+            out += list(extra)
+            extra = ()
+        out.append(line)
+    if extra:
+        raise SpiceError(f"{path}: no control section for {list(extra)}")
+    return "\n".join(out) + "\n"
