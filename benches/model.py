@@ -144,18 +144,20 @@ def noise_terms(folder, c_sample, temp_c, gain):
 POINT = re.compile(r"^point\s+(\d+)\s+vin\s+(\S+)\s+d\s+(\S+)\s+vres\s+(\S+)\s+err_mv\s+(\S+)")
 
 
-def stage_points(folder):
-    """VIN, D and VRES of every point of the residue bench's held inputs."""
-    text = deck("residue.sp")
-    run(text, folder, "stage", ["err_max_mv"])
-    points = []
-    with open(os.path.join(folder, "stage.log")) as f:
-        for line in f:
-            if m := POINT.match(line):
-                points.append([float(m.group(g)) for g in (2, 3, 4)])
-    if len(points) != 26:
-        raise ModelError(f"the whole-stage run gave {len(points)} points, not 26")
+def parse_points(text, count=26):
+    """VIN, D and VRES of each "point" line of the residue deck's log."""
+    points = [[float(m.group(g)) for g in (2, 3, 4)]
+              for line in text.splitlines() if (m := POINT.match(line))]
+    if len(points) != count:
+        raise ModelError(f"the whole-stage run gave {len(points)} points, not {count}")
     return np.array(points)
+
+
+def stage_points(folder):
+    """The whole stage on the residue bench's held inputs."""
+    run(deck("residue.sp"), folder, "stage", ["err_max_mv"])
+    with open(os.path.join(folder, "stage.log")) as f:
+        return parse_points(f.read())
 
 
 # ------------------------------------------------------------------------------------------

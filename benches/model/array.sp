@@ -4,6 +4,8 @@ bugle-mdac model: capacitor array
 * Cs, Cf and SUM's own capacitance in the amplify phase
 * ------------------------------------------------------------------------------------------
 
+.include ../../cells/mdac.sp
+
 * Array in P2, D = +1
 * SUM is held at VSUM and OUT at VCM by sources; a 1 V drive on one side at a time gives that
 * side's capacitance from the current into SUM's source, at 100 kHz, where the switches'

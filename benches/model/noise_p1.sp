@@ -4,6 +4,8 @@ bugle-mdac model: noise of the sampling connection
 * Op-amp and switch noise in the sampling connection
 * ------------------------------------------------------------------------------------------
 
+.include ../../cells/mdac.sp
+
 * Op-amp, array and bias in P1
 Vdd    vdd  0 {vdd}
 Ibias  0 ibias 10u

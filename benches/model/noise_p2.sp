@@ -4,6 +4,8 @@ bugle-mdac model: noise of the amplify connection
 * Op-amp and switch noise in the amplify connection
 * ------------------------------------------------------------------------------------------
 
+.include ../../cells/mdac.sp
+
 * Op-amp, array and bias in P2, D = 0
 * SUM has no DC path in P2, so a choke holds OUT at VCM; it passes nothing above a millihertz.
 Vdd    vdd  0 {vdd}

@@ -4,6 +4,8 @@ bugle-mdac model: offset at zero step
 * Sampling and amplify with no step, decisions driven
 * ------------------------------------------------------------------------------------------
 
+.include ../../cells/mdac.sp
+
 * Op-amp, array, phases and bias
 * No comparators: D = -1 is driven, and both done lines rise 1.5 ns after CLK falls. With
 * VIN = 0.245 V the ideal residue is VSUM, so OUT ends the amplify phase where it started,
