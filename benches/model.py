@@ -53,12 +53,12 @@ def opamp_curve(folder):
     return tuple(out), tuple(vd), 1.0 / slope
 
 
-def loop_terms(folder, gain):
-    """Closed-loop time constant, slow share at T_AMP and feedback factor at each level."""
+def loop_terms(folder):
+    """Closed-loop time constant and the slow share at T_AMP at each output level."""
     done = run(loop.deck(), folder, "loop", ["loop_levels"])
     if done["loop_levels"] != len(loop.LEVELS):
         raise SpiceError(f"the loop deck ran {done['loop_levels']:g} levels")
-    taus, shares, betas = [], [], []
+    taus, shares = [], []
     for k in range(len(loop.LEVELS)):
         f, t = loop.read_loop_gain(os.path.join(folder, f"doublet_t{k}.txt"))
         fc = loop.crossover_hz(f, t)
@@ -66,13 +66,12 @@ def loop_terms(folder, gain):
         poles, residues, d = loop.fit(f[band], t[band], fc)
         shares.append(closed_loop_slow_term(poles, residues, d, T_AMP, fc / 10, loop.FLOOR_HZ))
         taus.append(1 / (2 * np.pi * fc))
-        betas.append(abs(t[0]) / gain)
-    return max(taus), tuple(loop.LEVELS), tuple(shares), betas
+    return max(taus), tuple(loop.LEVELS), tuple(shares)
 
 
 def array_caps(folder):
-    got = run(deck("model", "array.sp"), folder, "array", ["cs_ff", "cf_ff"])
-    return got["cs_ff"] * 1e-15, got["cf_ff"] * 1e-15
+    got = run(deck("model", "array.sp"), folder, "array", ["cs_ff", "cf_ff", "csum_ff"])
+    return got["cs_ff"] * 1e-15, got["cf_ff"] * 1e-15, got["csum_ff"] * 1e-15
 
 
 def thresholds(folder):
@@ -180,13 +179,13 @@ def main():
     try:
         write_spiceinit(folder, os.environ["SIGNOFF_HEADER"])
         vd_levels, vd_volts, gain = opamp_curve(folder)
-        tau, slow_levels, slow_share, betas = loop_terms(folder, gain)
-        cs, cf = array_caps(folder)
+        tau, slow_levels, slow_share = loop_terms(folder)
+        cs, cf, csum = array_caps(folder)
         off_hi, off_lo = thresholds(folder)
         vres_zero = zero_step_offset(folder)
         points = stage_points(folder)
 
-        stage = Stage(cs_over_cf=cs / cf, beta=float(np.mean(betas)), gain=gain,
+        stage = Stage(cs_over_cf=cs / cf, beta=cf / csum, gain=gain,
                       vd_levels=vd_levels, vd_volts=vd_volts, tau=tau, t_amp=T_AMP,
                       slow_levels=slow_levels, slow_share=slow_share,
                       off_hi=off_hi, off_lo=off_lo)

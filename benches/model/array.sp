@@ -1,7 +1,7 @@
 bugle-mdac model: capacitor array
 * ------------------------------------------------------------------------------------------
 * array.sp
-* Cs, Cf and SUM's own capacitance in the amplify phase
+* Cs, Cf and SUM's total capacitance in the amplify phase
 * ------------------------------------------------------------------------------------------
 
 .include ../../cells/mdac.sp
@@ -68,5 +68,21 @@ if ran eq 0
 end
 let cf_ff = abs(i(vsumx))/(2*pi*100k)*1e15
 print cf_ff
+
+* SUM's total: drive on SUM itself
+alter voutx acmag = 0
+alter vsumx acmag = 1
+setplot new
+ac lin 1 100k 100k
+let ran = 0
+if length(frequency) eq 1
+  let ran = 1
+end
+if ran eq 0
+  echo "model array: AC run failed, no figure"
+  quit 1
+end
+let csum_ff = abs(i(vsumx))/(2*pi*100k)*1e15
+print csum_ff
 .endc
 .end
