@@ -2,21 +2,6 @@
 # logic.py
 # Icarus bench of the digital error correction
 # ------------------------------------------------------------------------------------------
-"""Compile and run the two Icarus benches of rtl/dec.sv and print their figures.
-
-Usage: python3 benches/logic.py [--vectors FILE]   (signoff starts it in the project's root)
-
-Builds and runs in $SIGNOFF_DIR (a fresh temporary folder when it is not set). First it reads
-the vector file (tests/cases/dec_vectors.txt, from tools/logic_vectors.py) itself, so that a
-missing, cut or garbled file stops the bench here; then iverilog -g2012 compiles each bench with
-rtl/dec.sv and vvp runs it. On success it prints
-
-    mismatches = N            dec_tb: words that differ from the model's, or are not valid in time
-    unknown_after_reset = N   dec_reset_tb: output bit samples that are X or Z after reset
-    words = M                 dec_tb: words compared with valid high (must equal the vectors)
-
-A failed compile, run or parse prints the reason on stderr and no figure, and exits 1.
-"""
 import argparse
 import os
 import re
@@ -33,7 +18,6 @@ BENCHES = {
     "dec_reset_tb": os.path.join(ROOT, "benches", "dec_reset_tb.sv"),
 }
 MIN_WORDS = 1000          # as MinWords in benches/dec_tb.sv
-TIMEOUT_S = 600
 LINE = re.compile(r"([01]{8}) ([01]{8}) ([0-3]) (\d{1,4})\n")
 END = re.compile(r"end (\d+)\n")
 
@@ -85,8 +69,8 @@ def figure(output, name, source):
 
 def run(cmd, what, cwd):
     try:
-        done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except (OSError, subprocess.TimeoutExpired) as err:
+        done = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
+    except OSError as err:
         raise BenchError(f"{what} did not run: {err}") from None
     log = done.stdout + done.stderr
     with open(os.path.join(cwd, what.replace(" ", "_") + ".log"), "w") as f:

@@ -241,6 +241,47 @@ did not remove it. Fix: every power-up deck runs a stopped run once more at a 5 
 the decks used before without a stop in two whole CI runs, and prints the count as
 power_up_retries (mc.py: tran_to).
 
+## Model
+
+Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
+extracted op-amp core, and from two runs of the residue deck outside CI with its held inputs
+changed as each entry says.
+
+**ngspice's integrated noise totals were 10 to 15 mV (noise runs of the model bench, tt).** The
+kit's compiled device models give per-device integrated totals of up to 7.7e4 V^2 while their
+spectral densities are a few nV/rtHz, and `onoise_total` sums those totals. Fix: the noise decks
+write every device's density to a binary raw file, and the model bench integrates the densities
+itself (`bugle/raw.py`; `tests/test_model.py` checks kT/C of an RC network to 1 %).
+
+**The feedback factor came out as 0.043 (first model run at tt, match 0.19 mV).** It was taken
+as |T(10 Hz)| / A, but the N keeper's slow loop lowers the op-amp's gain below a few kHz, so the
+loop gain at 10 Hz is 27 dB under beta A. With beta 23 times too small, the Vd(OUT) term of the
+model grew by the same factor. Fix: beta = Cf / C(SUM) from the array's own AC run (0.497).
+The op-amp's input capacitance is left out, which moves the Vd term by well under 0.1 uV.
+
+**The amplify blocks' zero-step offset is 0.10 mV above the whole stage's (tt).** With VIN =
+0.245 V and D = -1 driven, the op-amp, array and phase generator end the amplify phase at
+VSUM + 0.111 mV; the whole stage, comparators included, ends at 0.24 V + 0.011 mV. The
+comparators' kickback on VIN while P1E falls is the likely cause, and was not isolated. The
+model takes the blocks' figure, as DR9 asks, and the difference stays in the match.
+
+**The whole stage remembers the previous cycles, and the model does not.** With VIN held at
+0.84 V, the residue error is 0.124 mV in the first cycle after the power-up (settle bench),
+0.281 mV in the second and 0.314 mV after 26 cycles; the residue bench's rising order gives
+0.254 mV at 0.84 V and a falling order 0.281 mV. The amplify blocks alone show the same jump
+(0.14 mV in the first cycle, 0.36 mV in the second, at 0.83 V). A linear memory term taken from
+that run predicted 0.28 mV where the stage shows 0.11 mV after a fall from 0.67 to 0.42 V, so it
+was not kept. The model's slow term is the AC fit's single-step share (0.085 mV at 0.84 V, tt),
+and the memory is what is left of model_match: 0.10 mV at tt and 0.19 mV at ss_cold, where the
+stage's error rises above 0.55 V of output.
+
+**The noise estimate's terms.** kT/(Cs + Cf) is 37 uV at tt. The op-amp's share of the sampled
+voltage SUM - BS in the sampling connection is 102 uV, nine tenths of it above 100 MHz, where
+Rf's and the output stage's noise reach OUT through Cc2 and pass the top-plate switch. Every
+device's noise on the next stage's capacitor in the amplify connection is 143 uV, 71 uV at the
+input. The sum is 130 uV against 150 uV. The P1 term is integrated to 20 GHz, which leaves the
+top-plate switch's own turn-off bandwidth out and is the pessimistic side of the estimate.
+
 ## Crossings of the specification's ranges
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
