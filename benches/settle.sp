@@ -61,5 +61,13 @@ let drift_phase_mv = abs(drift_mv_per_us)*0.048
 print drift_mv_per_us drift_phase_mv
 let power_up_retries = retries
 print power_up_retries
+
+* Step for the datasheet
+* The first 100 ns of the amplify phase at the simulator's own time points, written last
+* because cutout makes its copy the current plot.
+let cut-tstart = 150.05u
+let cut-tstop = 150.15u
+cutout v(vres)
+wrdata settle_step.txt v(vres)
 .endc
 .end

@@ -15,6 +15,7 @@ Bvk vk 0 V={floor((time - t0)/tper) < 2 ? 0.30 : (floor((time - t0)/tper) < 3 ? 
 .control
 let retries = 0
 save i(vdd)
+save i(vrlp) i(vrln)
 
 * Power-up, then four cycles
 * From 0 V with supply and bias ramped, the step capped at 1 us and a stopped power-up run
@@ -44,6 +45,15 @@ end
 meas tran iavg avg i(vdd) from=150.1u to=150.4u
 let idd_ma = abs(iavg)*1e3
 print idd_ma
+
+* Ladder feeds over the same cycles
+* Current into the stage at each pin: VRLP feeds the ladder and VRLN takes it back.
+meas tran irlp avg i(vrlp) from=150.1u to=150.4u
+meas tran irln avg i(vrln) from=150.1u to=150.4u
+let irlp_ua = -irlp*1e6
+let irln_ua = -irln*1e6
+print irlp_ua irln_ua
+
 let power_up_retries = retries
 print power_up_retries
 .endc
