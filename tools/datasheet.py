@@ -1,0 +1,369 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------
+# datasheet.py
+# Datasheet tables filled from a sign-off build folder
+# ------------------------------------------------------------------------------------------
+"""Usage: tools/datasheet.py BUILD_DIR TEMPLATE OUT --run "RUN NAME"
+
+BUILD_DIR holds the sign-off folders mdac/ and ota/ (build/signoff). The template's marker lines
+are replaced: <!-- table:NAME --> by a table, <!-- figure:NAME Caption --> by the plot that
+tools/plots.py made for the same run in OUT's folder, and <!-- run --> by the run's name.
+A figure that the run does not hold shows as a dash with a numbered note giving the reason.
+"""
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+from signoff_build import (ROOT, TAG_LETTER, BuildError, load_config,  # noqa: E402
+                           netlist_tag, read_text, run_folder)
+from bugle.spice import parse_figures  # noqa: E402
+
+STAGE_CONFIG = os.path.join(ROOT, "signoff", "mdac.toml")
+CORE_CONFIG = os.path.join(ROOT, "signoff", "ota.toml")
+PENDING = os.path.join(ROOT, "signoff", "pending")
+DASH = "–"
+LEVELS = {"wcs": "worst case", "bcs": "best case"}
+
+# Reference pins: (pin, bench, printed figure, what the figure is)
+FEEDS = [
+    ("VREFP", "residue", "ifeed_refp_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
+    ("VCM", "residue", "ifeed_cm_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
+    ("VREFN", "residue", "ifeed_refn_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
+    ("VSUM", "residue", "ifeed_sum_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
+    ("VRLP", "supply", "irlp_ua", "mean over three whole cycles, into the pin"),
+    ("VRLN", "supply", "irln_ua", "mean over three whole cycles, into the pin"),
+]
+BIAS_UA = 10
+
+
+class Notes:
+    """Numbered reasons for the dashes of one table, each text once."""
+
+    def __init__(self):
+        self.texts = []
+
+    def mark(self, text):
+        if text not in self.texts:
+            self.texts.append(text)
+        return f"[{self.texts.index(text) + 1}]"
+
+    def dash(self, text):
+        return f"{DASH} {self.mark(text)}"
+
+    def lines(self):
+        return [""] + [f"[{i}] {text}  " for i, text in enumerate(self.texts, 1)] \
+            if self.texts else []
+
+
+# ------------------------------------------------------------------------------------------
+# Inputs
+# ------------------------------------------------------------------------------------------
+
+def number(value):
+    text = f"{value:.4g}"
+    return "0" if text == "-0" else text
+
+
+def cell_text(text):
+    return str(text).replace("|", "\\|")
+
+
+def read_values(spec_dir):
+    """{row: {where: value}} from a run's spec/values.csv."""
+    path = os.path.join(spec_dir, "values.csv")
+    lines = read_text(path).splitlines()
+    reader = csv.DictReader(lines)
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise BuildError(f"{path}: no row, where and value columns")
+    values = {}
+    for n, r in enumerate(reader, 2):
+        try:
+            value = float(r["value"])
+        except (TypeError, ValueError):
+            raise BuildError(f"{path}, line {n}: value {r['value']!r} is not a number") from None
+        if not math.isfinite(value) or not r["row"] or not r["where"]:
+            raise BuildError(f"{path}, line {n}: incomplete or not finite")
+        values.setdefault(r["row"], {})[r["where"]] = value
+    return values
+
+
+def read_report(config_dir):
+    """The verdict, figures and check items of a sign-off run's report.json."""
+    path = os.path.join(config_dir, "report.json")
+    try:
+        report = json.loads(read_text(path))
+        checks = report["checks"]
+        items = {i["name"]: i for i in checks.get("spec", {}).get("items", [])}
+    except (ValueError, KeyError, TypeError) as error:
+        raise BuildError(f"{path}: not a sign-off report ({error})") from None
+    stretch = {}
+    for note in checks.get("spec", {}).get("notes", []):
+        m = re.match(r"stretch row (\S+), ([^:]+): (.*)$", note)
+        if m:
+            stretch[m.group(1)] = (m.group(2), m.group(3))
+    return {"verdict": report.get("verdict"), "figures": report.get("figures", {}),
+            "checks": checks, "items": items, "stretch": stretch}
+
+
+def limit_text(spec):
+    parts = [f"{op} {spec[key]:g}" for key, op in (("min", ">="), ("max", "<=")) if key in spec]
+    return " and ".join(parts) + f" {spec.get('unit', '')}" + (" (stretch)" if spec.get("stretch")
+                                                               else "")
+
+
+def worst(values, spec):
+    """The value nearest its limit, or furthest beyond it."""
+    def margin(value):
+        margins = []
+        if "min" in spec:
+            margins.append(value - spec["min"])
+        if "max" in spec:
+            margins.append(spec["max"] - value)
+        return min(margins)
+    if "min" not in spec and "max" not in spec:
+        raise BuildError(f"row {spec['name']} has no limit")
+    return min(values, key=margin)
+
+
+def status_text(name, report, measured):
+    item = report["items"].get(name)
+    if item:
+        if item.get("status") == "pass":
+            text = "met"
+        else:
+            text = "missed" if measured else "not measured"
+        return text + (", pending" if item.get("pending") else "")
+    if name in report["stretch"]:
+        state = report["stretch"][name][0]
+        word = next((w for w in ("not measured", "met", "missed") if state.startswith(w)), state)
+        return f"{word} (stretch)"
+    return "not judged in this run"
+
+
+def missing_reason(name, report):
+    item = report["items"].get(name)
+    if item:
+        text = f"Not measured in this run: {item.get('text', 'no text')}."
+        return text + (f" Pending: {item['pending']}." if item.get("pending") else "")
+    if name in report["stretch"]:
+        return f"Not measured in this run: {report['stretch'][name][1]}."
+    return "Not in this run's report."
+
+
+# ------------------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------------------
+
+def rows_table(config, config_dir):
+    """Every row of a configuration: limit, figure and netlist tag at each corner, status."""
+    spec_dir = os.path.join(config_dir, "spec")
+    values = read_values(spec_dir)
+    report = read_report(config_dir)
+    corners = [c["name"] for c in config.get("corner", [])]
+    notes = Notes()
+    lines = ["| Row | Parameter | Limit | " + " | ".join(corners) + " | Sign-off |",
+             "|---|---|---|" + "---|" * len(corners) + "---|"]
+    for spec in config.get("spec", []):
+        name, bench = spec["name"], spec["figure"].split(".")[0]
+        per = values.get(name, {})
+        cells = []
+        for corner in corners:
+            found = {w: v for w, v in per.items() if w.split()[0] == corner}
+            if found:
+                tags = {netlist_tag(spec_dir, bench, w) for w in found}
+                if len(tags) != 1:
+                    raise BuildError(f"{name} at {corner}: samples ran on different netlists")
+                text = f"{number(worst(list(found.values()), spec))} {TAG_LETTER[tags.pop()]}"
+                cells.append(text + (f", worst of {len(found)}" if len(found) > 1 else ""))
+            elif "corners" in spec and corner not in spec["corners"]:
+                reason = f"The row is set at {', '.join(spec['corners'])} only"
+                cells.append(notes.dash(reason + (f": {spec['reason']}." if "reason" in spec
+                                                  else ".")))
+            else:
+                cells.append(notes.dash(missing_reason(name, report)))
+        about = cell_text(spec.get("about", ""))
+        lines.append(f"| {name} | {about} (`{spec['figure']}`) | {limit_text(spec)} | "
+                     + " | ".join(cells) + f" | {status_text(name, report, bool(per))} |")
+    return lines + notes.lines()
+
+
+def corners_table(config):
+    lines = ["| Corner | Process | VDD | Temperature | Resistors and capacitors |",
+             "|---|---|---|---|---|"]
+    for c in config.get("corner", []):
+        passives = LEVELS.get(c.get("res", "typ"), "typical")
+        lines.append(f"| {c['name']} | {c['process']} | {c['vdd']:g} V | {c['temp']:g} C | "
+                     f"{passives} |")
+    return lines
+
+
+def currents_table(config, config_dir):
+    """Current at every reference pin, and the supply current, from the runs' logs."""
+    spec_dir = os.path.join(config_dir, "spec")
+    corners = [c["name"] for c in config.get("corner", [])]
+    notes = Notes()
+    lines = ["| Pin | " + " | ".join(corners) + " | Unit | Figure |",
+             "|---|" + "---|" * len(corners) + "---|---|"]
+    rows = FEEDS + [("VDD", "supply", "idd_ma", "mean over three whole cycles")]
+    for pin, bench, name, what in rows:
+        cells = []
+        for corner in corners:
+            folder = run_folder(spec_dir, bench, corner)
+            if not os.path.isdir(folder):
+                cells.append(notes.dash(f"The {bench} bench did not run at this corner in "
+                                        "this run."))
+                continue
+            found = parse_figures(read_text(os.path.join(folder, "run.log")))
+            if name not in found:
+                cells.append(notes.dash(f"This run's {bench} log holds no {name} line."))
+            elif not math.isfinite(found[name]):
+                raise BuildError(f"{folder}/run.log: {name} is {found[name]}")
+            else:
+                tag = TAG_LETTER[netlist_tag(spec_dir, bench, corner)]
+                cells.append(f"{number(found[name])} {tag}")
+        unit = "mA" if name.endswith("_ma") else "uA"
+        lines.append(f"| {pin} | " + " | ".join(cells) + f" | {unit} | `{bench}.{name}`, {what} |")
+    mark = notes.mark(f"Set by the testbench's {BIAS_UA} uA source into the pin at every corner, "
+                      "not a simulated figure.")
+    lines.append("| IBIAS | " + " | ".join([f"{BIAS_UA}"] * len(corners))
+                 + f" | uA | into the pin {mark} |")
+    return lines + notes.lines()
+
+
+def area_table(stage_config, core_dir):
+    report = read_report(core_dir)
+    notes = Notes()
+    area = report["figures"].get("ota.area_um2")
+    if isinstance(area, (int, float)) and math.isfinite(area):
+        area_text = f"{area:.0f} um2 ({area * 1e-6:.4f} mm2)"
+    else:
+        area_text = notes.dash("The core's sign-off report holds no ota.area_um2.")
+    lines = ["| Item | Result | Source |", "|---|---|---|",
+             f"| Op-amp core area | {area_text} | drawn layout, `ota.area_um2` |"]
+    for check, what in (("drc", "DRC, the kit's deck in full"), ("lvs", "LVS against cells/ota.sp"),
+                        ("pex", "Extraction (capacitance only)")):
+        items = report["checks"].get(check, {}).get("items", [])
+        if items:
+            text = "; ".join(f"{cell_text(i.get('text', ''))} ({i.get('status', '?')})"
+                             for i in items)
+        else:
+            text = notes.dash(f"The core's sign-off report holds no {check} result.")
+        lines.append(f"| {what} | {text} | sign-off of the core |")
+    lines.append(f"| Sign-off of the core | {report['verdict'] or DASH} | report of the core's "
+                 "configuration |")
+    drawn = {c["name"] for c in stage_config.get("cell", []) if c.get("layout")}
+    undrawn = [c for c in stage_config.get("library", {}).get("cells", []) if c not in drawn]
+    lines.append(f"| Blocks not drawn | {', '.join(undrawn) or 'none'} | schematics with "
+                 "estimated wire loads |")
+    return lines + notes.lines()
+
+
+def unmet_table(path=PENDING):
+    lines = ["| Item | Reason |", "|---|---|"]
+    for line in read_text(path).splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise BuildError(f"{path}: no reason given for {parts[0]}")
+        lines.append(f"| {parts[0]} | {cell_text(parts[1].strip())} |")
+    return lines
+
+
+# ------------------------------------------------------------------------------------------
+# Template
+# ------------------------------------------------------------------------------------------
+
+def figure_lines(name, caption, plots):
+    if name in plots["plots"]:
+        made = plots["plots"][name]
+        return [f"![{caption}]({made['file']})", "", f"*{caption}. From {made['source']}.*"]
+    return [f"*{caption}: not shown, because tools/plots.py made no {name} plot for this run.*"]
+
+
+def fill(template_text, template_name, run, tables, plots):
+    body = re.sub(r"\A<!--[ \t]*\n.*?-->[ \t]*\n+", "", template_text, flags=re.S)
+    rule = "-" * 90
+    out = ["<!--", rule, "datasheet.md",
+           f"Generated by tools/datasheet.py from {template_name} and {run}", rule, "-->"]
+    for line in body.splitlines():
+        table = re.fullmatch(r"<!-- table:(\w+) -->", line.strip())
+        picture = re.fullmatch(r"<!-- figure:(\w+)\s+(.+?)\s*-->", line.strip())
+        if table:
+            if table.group(1) not in tables:
+                raise BuildError(f"{template_name}: unknown table {table.group(1)}")
+            out += tables[table.group(1)]()
+        elif picture:
+            out += figure_lines(picture.group(1), picture.group(2), plots)
+        elif re.search(r"<!-- (table|figure):", line):
+            raise BuildError(f"{template_name}: a marker that is not alone on its line: {line}")
+        else:
+            out.append(line.replace("<!-- run -->", run))
+    return "\n".join(out) + "\n"
+
+
+def read_plots(out_dir, run):
+    path = os.path.join(out_dir, "plots.json")
+    if not os.path.isfile(path):
+        raise BuildError(f"{path} is missing: run tools/plots.py into {out_dir} first")
+    try:
+        plots = json.loads(read_text(path))
+        made_for, listing = plots["run"], plots["plots"].values()
+        complete = all(isinstance(m["file"], str) and isinstance(m["source"], str)
+                       for m in listing)
+    except (ValueError, KeyError, TypeError, AttributeError):
+        complete = False
+    if not complete:
+        raise BuildError(f"{path}: not a list of plots")
+    if made_for != run:
+        raise BuildError(f"{path}: the plots are from {made_for!r}, not {run!r}")
+    for made in listing:
+        if not os.path.isfile(os.path.join(out_dir, made["file"])):
+            raise BuildError(f"{path} lists {made['file']}, which is missing")
+    return plots
+
+
+def build(build_dir, template, out, run):
+    stage, core = load_config(STAGE_CONFIG), load_config(CORE_CONFIG)
+    stage_dir = os.path.join(build_dir, stage.get("name", "mdac"))
+    core_dir = os.path.join(build_dir, core.get("name", "ota"))
+    tables = {"rows": lambda: rows_table(stage, stage_dir),
+              "core_rows": lambda: rows_table(core, core_dir),
+              "corners": lambda: corners_table(stage),
+              "currents": lambda: currents_table(stage, stage_dir),
+              "area": lambda: area_table(stage, core_dir),
+              "unmet": unmet_table}
+    plots = read_plots(os.path.dirname(os.path.abspath(out)), run)
+    name = os.path.relpath(os.path.abspath(template), ROOT)
+    if name.startswith(".."):
+        name = os.path.basename(template)
+    text = fill(read_text(template), name, run, tables, plots)
+    with open(out, "w") as f:
+        f.write(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Datasheet tables from a sign-off build folder")
+    parser.add_argument("build_dir")
+    parser.add_argument("template")
+    parser.add_argument("out")
+    parser.add_argument("--run", required=True, help='the run that made the build, e.g. "the CI '
+                        'run of commit abc1234"')
+    args = parser.parse_args(argv)
+    if not args.run.strip():
+        parser.error("--run needs the name of the run")
+    try:
+        build(args.build_dir, args.template, args.out, args.run.strip())
+    except BuildError as error:
+        sys.exit(f"datasheet.py: {error}; no datasheet written")
+    print(args.out)
+
+
+if __name__ == "__main__":
+    main()
