@@ -17,7 +17,7 @@ corner_fast := ff_hot
 ROW_BENCHES := opamp_ol loop residue supply
 OWN_BENCHES := settle threshold_edge p1_loop switch_ron doublet startup phasegen_t cmp_t case2_release
 
-.PHONY: typ corners mc test pytest signoff layout pex model datasheet help
+.PHONY: typ corners mc test pytest signoff layout pex model datasheet plots datasheet-commit help
 
 help:
 	@echo "make typ                      the whole stage on transistors at tt (residue, opamp_ol, loop, supply)"
@@ -26,6 +26,8 @@ help:
 	@echo "make layout                   the op-amp core's GDS from layout/ota.tcl into build/layout"
 	@echo "make pex                      layout, extraction and the core's opamp_ol bench"
 	@echo "make test                     pytest, layout, then signoff run on signoff/ota.toml and $(CONFIG)"
+	@echo "make datasheet RUN=\"...\"      plots and build/doc/datasheet.md from build/signoff, naming the run"
+	@echo "                              (PLOTS=\"...\" for some plots only; make datasheet-commit copies to doc/)"
 
 typ:
 	@for b in residue opamp_ol loop supply; do \
@@ -68,5 +70,23 @@ pex: layout
 	signoff sim signoff/ota.toml opamp_ol --corner tt
 	$(SIM) residue --corner tt
 
-model datasheet:
-	@echo "make $@: not built yet (the Python model and the datasheet are later work; see signoff/pending)"; exit 1
+model:
+	@echo "make $@: not built yet (the Python model's bench is later work; see signoff/pending)"; exit 1
+
+# Datasheet from build/signoff
+# RUN names the run that made build/signoff, and every plot and the datasheet carry it. A plot
+# whose input is missing stops the target; PLOTS can name the plots to make instead of all.
+RUN   ?= the sign-off run in build/signoff of this clone at commit $(shell git describe --always --dirty)
+PLOTS ?= residue_transfer residue_error loop_gain settle_step mismatch model_spectrum layout
+
+plots:
+	rm -rf build/doc && mkdir -p build/doc
+	$(PYTHON) tools/plots.py build/signoff build/doc --run "$(RUN)" --plots "$(PLOTS)"
+
+datasheet: plots
+	$(PYTHON) tools/datasheet.py build/signoff doc/datasheet.in.md build/doc/datasheet.md --run "$(RUN)"
+
+# The layout picture already lives in doc/.
+datasheet-commit: datasheet
+	cp build/doc/datasheet.md doc/
+	for f in build/doc/*.png; do [ "$$(basename $$f)" = ota_layout.png ] || cp $$f doc/; done
