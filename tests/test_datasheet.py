@@ -52,7 +52,7 @@ def test_missing_figure_is_a_dash_with_its_reason_never_zero():
     assert cells[3] == "0 S"
     assert cells[4].startswith("– [")
     assert "cmp_t printed no q_invalid at ss_cold" in note(lines, cells[4])
-    assert cells[-1] == "missed"
+    assert cells[-1] == "not met"
     noise = row(lines, "input_noise")
     assert noise[3].startswith("– [") and noise[-1] == "not measured, pending"
     assert "Pending: the model bench is not built yet." in note(lines, noise[3])
@@ -68,11 +68,16 @@ def test_worst_follows_the_limit():
         datasheet.worst([1.0], {"name": "c"})
 
 
-def test_garbled_values_fail(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("0.254", "0.2x4", "not a number"),
+    ("residue_error,tt,", "residue_error,ss_cold,", "a second time"),
+    ("row,where,value", "row,corner,value", "no row, where and value columns"),
+])
+def test_garbled_values_fail(tmp_path, old, new, message):
     shutil.copytree(STAGE, tmp_path / "mdac")
     path = tmp_path / "mdac" / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("0.254", "0.2x4"))
-    with pytest.raises(BuildError, match="not a number"):
+    path.write_text(path.read_text().replace(old, new))
+    with pytest.raises(BuildError, match=message):
         datasheet.rows_table(CONFIG, str(tmp_path / "mdac"))
 
 

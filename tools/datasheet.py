@@ -31,11 +31,12 @@ DASH = "–"
 LEVELS = {"wcs": "worst case", "bcs": "best case"}
 
 # Reference pins: (pin, bench, printed figure, what the figure is)
-FEEDS = [
-    ("VREFP", "residue", "ifeed_refp_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
-    ("VCM", "residue", "ifeed_cm_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
-    ("VREFN", "residue", "ifeed_refn_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
-    ("VSUM", "residue", "ifeed_sum_ua", "settled, last 2 ns of each P2, largest of 26 inputs"),
+SETTLED = "settled, last 2 ns of each P2, largest over the held inputs"
+REFERENCE_PINS = [
+    ("VREFP", "residue", "ifeed_refp_ua", SETTLED),
+    ("VCM", "residue", "ifeed_cm_ua", SETTLED),
+    ("VREFN", "residue", "ifeed_refn_ua", SETTLED),
+    ("VSUM", "residue", "ifeed_sum_ua", SETTLED),
     ("VRLP", "supply", "irlp_ua", "mean over three whole cycles, into the pin"),
     ("VRLN", "supply", "irln_ua", "mean over three whole cycles, into the pin"),
 ]
@@ -57,8 +58,9 @@ class Notes:
         return f"{DASH} {self.mark(text)}"
 
     def lines(self):
-        return [""] + [f"[{i}] {text}  " for i, text in enumerate(self.texts, 1)] \
-            if self.texts else []
+        if not self.texts:
+            return []
+        return [""] + [f"[{i}] {text}  " for i, text in enumerate(self.texts, 1)]
 
 
 # ------------------------------------------------------------------------------------------
@@ -89,6 +91,8 @@ def read_values(spec_dir):
             raise BuildError(f"{path}, line {n}: value {r['value']!r} is not a number") from None
         if not math.isfinite(value) or not r["row"] or not r["where"]:
             raise BuildError(f"{path}, line {n}: incomplete or not finite")
+        if r["where"] in values.get(r["row"], {}):
+            raise BuildError(f"{path}, line {n}: {r['row']} at {r['where']} a second time")
         values.setdefault(r["row"], {})[r["where"]] = value
     return values
 
@@ -137,11 +141,12 @@ def status_text(name, report, measured):
         if item.get("status") == "pass":
             text = "met"
         else:
-            text = "missed" if measured else "not measured"
+            text = "not met" if measured else "not measured"
         return text + (", pending" if item.get("pending") else "")
     if name in report["stretch"]:
         state = report["stretch"][name][0]
         word = next((w for w in ("not measured", "met", "missed") if state.startswith(w)), state)
+        word = "not met" if word == "missed" else word
         return f"{word} (stretch)"
     return "not judged in this run"
 
@@ -210,7 +215,7 @@ def currents_table(config, config_dir):
     notes = Notes()
     lines = ["| Pin | " + " | ".join(corners) + " | Unit | Figure |",
              "|---|" + "---|" * len(corners) + "---|---|"]
-    rows = FEEDS + [("VDD", "supply", "idd_ma", "mean over three whole cycles")]
+    rows = REFERENCE_PINS + [("VDD", "supply", "idd_ma", "mean over three whole cycles")]
     for pin, bench, name, what in rows:
         cells = []
         for corner in corners:
@@ -255,8 +260,8 @@ def area_table(stage_config, core_dir):
         else:
             text = notes.dash(f"The core's sign-off report holds no {check} result.")
         lines.append(f"| {what} | {text} | sign-off of the core |")
-    lines.append(f"| Sign-off of the core | {report['verdict'] or DASH} | report of the core's "
-                 "configuration |")
+    verdict = report["verdict"] or notes.dash("The core's sign-off report holds no verdict.")
+    lines.append(f"| Sign-off of the core | {verdict} | report of the core's configuration |")
     drawn = {c["name"] for c in stage_config.get("cell", []) if c.get("layout")}
     undrawn = [c for c in stage_config.get("library", {}).get("cells", []) if c not in drawn]
     lines.append(f"| Blocks not drawn | {', '.join(undrawn) or 'none'} | schematics with "
