@@ -25,7 +25,8 @@ help:
 	@echo "make mc VDD=1.08 CORNER=slow  30 fixed-seed mismatch samples (CORNER: slow, typ or fast)"
 	@echo "make layout                   the op-amp core's GDS from layout/ota.tcl into build/layout"
 	@echo "make pex                      layout, extraction and the core's opamp_ol bench"
-	@echo "make test                     pytest, layout, then signoff run on signoff/ota.toml and $(CONFIG)"
+	@echo "make test                     pytest, layout, signoff run on signoff/ota.toml and $(CONFIG), datasheet"
+	@echo "make model                    the model bench at tt, then its long records into doc/model_records.md"
 	@echo "make datasheet RUN=\"...\"      plots and build/doc/datasheet.md from build/signoff, naming the run"
 	@echo "                              (PLOTS=\"...\" for some plots only; make datasheet-commit copies to doc/)"
 
@@ -46,7 +47,7 @@ mc:
 	  { echo "make mc: VDD '$(VDD)' is outside the specification's 1.08 to 1.32 V; give a value in that range"; exit 2; }
 	$(SIM) mc --corner $(corner_$(CORNER)) --samples 30 --at vdd=$(VDD)
 
-test: pytest layout signoff
+test: pytest layout signoff datasheet
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -70,8 +71,12 @@ pex: layout
 	signoff sim signoff/ota.toml opamp_ol --corner tt
 	$(SIM) residue --corner tt
 
-model:
-	@echo "make $@: not built yet (the Python model's bench is later work; see signoff/pending)"; exit 1
+# Model records: the model bench at tt, then the long records from its parameters
+MODEL_RUN := build/signoff/mdac.sim.model/spec/model/tt
+model: layout
+	$(SIM) model --corner tt
+	$(PYTHON) tools/model_records.py $(MODEL_RUN)/model_params.json \
+	  "the model bench at tt of commit $(shell git describe --always --dirty) (make model)" doc/model_records.md
 
 # Datasheet from build/signoff
 # RUN names the run that made build/signoff, and every plot and the datasheet carry it. A plot
@@ -79,7 +84,11 @@ model:
 RUN   ?= the sign-off run in build/signoff of this clone at commit $(shell git describe --always --dirty)
 PLOTS ?= residue_transfer residue_error loop_gain settle_step mismatch model_spectrum layout
 
-plots:
+SIGNED := build/signoff/mdac/report.json build/signoff/ota/report.json
+$(SIGNED):
+	$(MAKE) layout signoff
+
+plots: $(SIGNED)
 	rm -rf build/doc && mkdir -p build/doc
 	$(PYTHON) tools/plots.py build/signoff build/doc --run "$(RUN)" --plots "$(PLOTS)"
 

@@ -55,7 +55,7 @@ extracted), and other runs give their command. A row that is not met stands in
      - Noise sized on the wrong capacitor
      - Medium
      - Cc2 and gm1 sized for Ceq = gm1/(2 pi fu)
-     - Op-amp note; the noise row waits for the model (next issue)
+     - ``model`` (row input_noise, an estimate from kT/C and the op-amp's .noise), CI
    * - DR7
      - CMOS switches near threshold at 1.08 V, -40 C
      - High
@@ -69,8 +69,8 @@ extracted), and other runs give their command. A row that is not met stands in
    * - DR9
      - No room for the model-match row
      - Medium
-     - Offset and gain curve measured for the model
-     - The model (next issue)
+     - Offset, Vd(OUT) curve, tau, slow share, Cs/Cf and thresholds measured in block runs
+     - ``model`` (row model_match) at tt and ss_cold, CI
    * - DR10
      - Thresholds on the grid, untested first cycle, loose tolerance
      - Medium
@@ -115,7 +115,8 @@ extracted), and other runs give their command. A row that is not met stands in
      - Reference current outside the supply figure
      - Low
      - None needed for the rows
-     - The datasheet's reference-pin table (next issue)
+     - The datasheet's reference-pin table (section 5): ``supply`` (irlp_ua, irln_ua) at tt,
+       ``residue`` feed currents at every corner, CI
    * - DR18
      - The keeper's start-up and bandwidth are tied
      - Medium

@@ -156,3 +156,13 @@ def test_raw_reader_gives_kt_over_c(tmp_path):
     cut.write_bytes(open(path, "rb").read()[:-8])
     with pytest.raises(RawError):
         read_raw(str(cut))
+
+
+# Long records
+def test_code_density_of_ideal_and_broken_pipelines():
+    sys.path.insert(0, os.path.join(ROOT, "tools"))
+    import model_records
+    ideal_records = model_records.code_density(Stage())
+    assert ideal_records["dnl_max_lsb"] < 0.01 and ideal_records["inl_max_lsb"] < 0.01
+    assert ideal_records["missing_codes"] == 0
+    assert model_records.code_density(Stage(off_hi=0.1))["missing_codes"] > 0

@@ -269,6 +269,75 @@ def area_table(stage_config, core_dir):
     return lines + notes.lines()
 
 
+MODEL_PARAMETERS = [
+    ("gain_db", "op-amp DC gain at VCM", "dB", "opamp_ol, Vd(OUT) sweep"),
+    ("beta", "feedback factor Cf / C(SUM)", "", "model/array.sp"),
+    ("tau_ns", "closed-loop time constant 1 / (2 pi f_c)", "ns", "doublet.sp loop gain"),
+    ("cs_over_cf", "capacitor ratio r", "", "model/array.sp"),
+    ("c_sample_pf", "sampling capacitance Cs + Cf", "pF", "model/array.sp"),
+    ("slow_share_ppm_0", "slow share at 48 ns, OUT = 0.24 V", "ppm", "doublet.sp, fitted"),
+    ("slow_share_ppm_1", "slow share at 48 ns, OUT = 0.54 V", "ppm", "doublet.sp, fitted"),
+    ("slow_share_ppm_2", "slow share at 48 ns, OUT = 0.84 V", "ppm", "doublet.sp, fitted"),
+    ("offset_mv", "offset at OUT, zero step", "mV", "model/offset.sp"),
+    ("off_hi_mv", "upper threshold from VCM + 75 mV", "mV", "cmp_t.sp bisection"),
+    ("off_lo_mv", "lower threshold from VCM - 75 mV", "mV", "cmp_t.sp bisection"),
+    ("noise_ktc_uv", "kT/(Cs + Cf)", "uV rms", "from c_sample_pf"),
+    ("noise_p1_opamp_uv", "op-amp noise sampled in P1", "uV rms", "model/noise_p1.sp"),
+    ("noise_p2_uv", "noise in P2, input-referred", "uV rms", "model/noise_p2.sp"),
+    ("noise_in_uv", "input-referred noise estimate", "uV rms", "sum of the three above"),
+    ("match_err_mv", "largest model - stage difference", "mV", "residue.sp, 26 points"),
+    ("sndr_db", "SNDR, 8 stages and a 2-bit flash", "dB", "model, 4096 samples"),
+]
+
+
+def model_table(config, config_dir):
+    """The model's parameters and figures at every corner that its bench ran."""
+    spec_dir = os.path.join(config_dir, "spec")
+    corners = [c["name"] for c in config.get("corner", [])
+               if os.path.isdir(run_folder(spec_dir, "model", c["name"]))]
+    if not corners:
+        raise BuildError(f"{spec_dir}/model holds no run of the model bench")
+    found = {c: parse_figures(read_text(os.path.join(run_folder(spec_dir, "model", c),
+                                                     "command.log"))) for c in corners}
+    lines = ["| Parameter | " + " | ".join(corners) + " | Unit | From |",
+             "|---|" + "---|" * len(corners) + "---|---|"]
+    for name, what, unit, source in MODEL_PARAMETERS:
+        cells = []
+        for c in corners:
+            if name not in found[c] or not math.isfinite(found[c][name]):
+                raise BuildError(f"the model bench's log at {c} holds no {name}")
+            cells.append(number(found[c][name]))
+        lines.append(f"| {what} (`{name}`) | " + " | ".join(cells) + f" | {unit} | {source} |")
+    return lines
+
+
+REVIEW = os.path.join(ROOT, "doc", "design_review.rst")
+
+
+def review_table(path=REVIEW):
+    """The findings table of the design review, from its list-table."""
+    text = read_text(path)
+    start = text.find(".. list-table::")
+    if start < 0:
+        raise BuildError(f"{path}: no list-table")
+    rows, row = [], None
+    for line in text[start:].splitlines()[1:]:
+        if line.startswith("   * - "):
+            row = [line[7:].strip()]
+            rows.append(row)
+        elif line.startswith("     - ") and row is not None:
+            row.append(line[7:].strip())
+        elif line.startswith("       ") and row is not None:
+            row[-1] += " " + line.strip()
+        elif line.strip() and not line.startswith("   "):
+            break
+    if len(rows) < 2 or any(len(r) != len(rows[0]) for r in rows):
+        raise BuildError(f"{path}: the findings table does not read as rows of equal length")
+    clean = [[cell_text(c.replace("``", "`")) for c in r] for r in rows]
+    return (["| " + " | ".join(clean[0]) + " |", "|" + "---|" * len(clean[0])]
+            + ["| " + " | ".join(r) + " |" for r in clean[1:]])
+
+
 def unmet_table(path=PENDING):
     lines = ["| Item | Reason |", "|---|---|"]
     for line in read_text(path).splitlines():
@@ -343,6 +412,8 @@ def build(build_dir, template, out, run):
               "corners": lambda: corners_table(stage),
               "currents": lambda: currents_table(stage, stage_dir),
               "area": lambda: area_table(stage, core_dir),
+              "model": lambda: model_table(stage, stage_dir),
+              "review": review_table,
               "unmet": unmet_table}
     plots = read_plots(os.path.dirname(os.path.abspath(out)), run)
     name = os.path.relpath(os.path.abspath(template), ROOT)

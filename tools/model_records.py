@@ -10,6 +10,7 @@ whether it meets its bound, a miss included."""
 import json
 import os
 import sys
+from dataclasses import replace
 
 import numpy as np
 
@@ -44,22 +45,24 @@ def long_spectrum(stage):
 
 
 def code_density(stage):
-    """DNL and INL from the code histogram of a sine 0.3 % past full scale."""
-    amplitude = VREF * 1.003
-    vin = VCM + amplitude * np.sin(2 * np.pi * DENSITY_CYCLES * np.arange(DENSITY_SAMPLES)
+    """DNL and INL from the code histogram of a sine 0.3 % past full scale, noise off: with
+    noise the histogram's own scatter adds up to about 0.7 LSB of INL over 1022 codes. The
+    sine's amplitude and offset drop out of the transition levels."""
+    stage = replace(stage, noise_in=0.0)
+    vin = VCM + VREF * 1.003 * np.sin(2 * np.pi * DENSITY_CYCLES * np.arange(DENSITY_SAMPLES)
                                    / DENSITY_SAMPLES + 0.1)
     vin = np.clip(vin, VCM - VREF * 1.01, VCM + VREF * 1.01)
     _, _, words = Pipeline(stages=[stage] * 8, seed=SEED).convert(vin)
     counts = np.bincount(words, minlength=2 ** BITS).astype(float)
 
-    # Sine's code density over the inner codes
-    edges = VCM + VREF * (np.arange(1, 2 ** BITS) / 2 ** (BITS - 1) - 1)
-    cdf = 0.5 + np.arcsin(np.clip((edges - VCM) / amplitude, -1, 1)) / np.pi
-    expected = np.diff(cdf) * DENSITY_SAMPLES
-    inner = counts[1:-1]
-    dnl = inner / expected - 1
-    inl = np.cumsum(dnl)
-    inl -= np.linspace(inl[0], inl[-1], len(inl))
+    # Transition levels from the cumulative histogram (sine, arbitrary amplitude and offset),
+    # then the code widths and the endpoint INL of the inner codes
+    cumulative = np.cumsum(counts)[:-1]
+    levels = -np.cos(np.pi * cumulative / DENSITY_SAMPLES)
+    widths = np.diff(levels)
+    dnl = widths / widths.mean() - 1
+    ideal = np.linspace(levels[0], levels[-1], len(levels))
+    inl = (levels - ideal) / widths.mean()
     return {"dnl_max_lsb": float(np.max(np.abs(dnl))), "inl_max_lsb": float(np.max(np.abs(inl))),
             "missing_codes": int(np.sum(counts[1:-1] == 0))}
 
@@ -90,7 +93,8 @@ def main():
         "eight times into a 10-bit pipeline with an ideal two-bit flash. The long spectrum is a",
         f"coherent sine of {LONG_CYCLES} cycles in {LONG_SAMPLES} samples, and the linearity",
         f"comes from the code density of a sine 0.3 % past full scale ({DENSITY_SAMPLES} samples).",
-        "Every stage draws its own input-referred noise with a fixed seed.",
+        "In the spectrum every stage draws its own input-referred noise with a fixed seed; the",
+        "linearity test runs without noise, so that it shows the transfer itself.",
         "",
         "The records are listed below with their bounds, a miss included.",
         "",

@@ -13,10 +13,11 @@ sys.path.insert(0, ROOT)
 
 from bugle.spice import parse_figures  # noqa: E402
 
-TAG_TEXT = {"extracted": "extracted op-amp core", "schematic": "schematic", "model": "model"}
-TAG_LETTER = {"extracted": "E", "schematic": "S", "model": "M"}
-# Benches whose figures are the model's own, whatever they simulate to fit it
-MODEL_BENCHES = {"model"}
+TAG_TEXT = {"extracted": "extracted op-amp core", "schematic": "schematic", "model": "model",
+            "rtl": "RTL in Icarus", "routed": "routed logic, extracted"}
+TAG_LETTER = {"extracted": "E", "schematic": "S", "model": "M", "rtl": "R", "routed": "L"}
+# Benches whose figures are the model's own, whatever they simulate to fit it, and the logic's
+FIXED_TAGS = {"model": "model", "logic": "rtl", "flow": "routed"}
 
 
 class BuildError(Exception):
@@ -75,8 +76,8 @@ def run_folder(spec_dir, bench, where):
 
 def netlist_tag(spec_dir, bench, where):
     """model, extracted or schematic, from the netlist that the run itself simulated."""
-    if bench in MODEL_BENCHES:
-        return "model"
+    if bench in FIXED_TAGS:
+        return FIXED_TAGS[bench]
     path = os.path.join(run_folder(spec_dir, bench, where), "cells.spice")
     text = read_text(path)
     if not re.match(r"\* The cells of bench ", text):

@@ -98,7 +98,8 @@ the whole stage at several corners.
 The table below lists every row of the stage's sign-off configuration, the specification's rows
 first and then the project's own. Each figure is the worst at its corner, in the row's unit, and
 carries the netlist it came from: E for the stage with the extracted op-amp core (the other
-blocks as schematics with wire loads), S for schematics alone, M for the Python model. The last
+blocks as schematics with wire loads), S for schematics alone, M for the Python model, R for the
+logic's RTL and L for the routed and extracted logic. The last
 column gives the sign-off tool's verdict on the row in the same run.
 
 <!-- table:rows -->
@@ -166,13 +167,37 @@ charge that the top-plate switch leaves on SUM, referred to OUT.
     VRES   = final + (final - VSUM) (slow(final) - exp(-t_amp / tau)) + offset
 
 The pipeline model chains eight such stages and a two-bit flash, with the digital error
-correction of section 8.
+correction of section 8. Every stage of it is this stage at the same corner, and each draws its
+own input-referred noise from a fixed seed.
 
-The model bench, which takes these parameters from block runs at the same corner, is not yet
-part of the sign-off, so the rows input_noise, model_match and pipeline_sndr_stretch have no
-figure. The parameters at tt and ss_cold will be listed here with the runs they come from. The
-input-referred noise will be given here as an estimate from kT/C and the op-amp's .noise,
-because ngspice has no periodic noise analysis.
+The model bench takes every parameter from block runs at the corner it runs at, never from a
+file. The op-amp's open-loop bench gives Vd(OUT) over the swing, and the doublet bench's loop
+gain at OUT = 0.24, 0.54 and 0.84 V gives tau and, through a rational fit, the slow share. The
+array alone in P2 gives Cs, Cf and the capacitance on SUM, and so beta. The comparator bench's
+bisection gives the thresholds. The offset comes from the op-amp, array and phase generator
+with D driven (VIN = 0.245 V, D = -1), where the ideal residue equals VSUM, so that no step,
+gain or settling term enters it. The model is then compared with the whole stage on the
+residue testbench's 26 held inputs, which none of these runs uses. The parameters and figures
+are listed below.
+
+<!-- table:model -->
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. It adds three terms in power: kT/(Cs + Cf) of sampling, the op-amp's
+share of the voltage across the sampling capacitors in the sampling connection (.noise of
+SUM - BS, integrated from 100 Hz to 20 GHz), and the noise of every device on the next stage's
+sampling capacitor in the amplify connection, divided by the stage's gain. The op-amp's poly
+resistor Rf makes noise in both runs, which the bench checks. Integrating the sampling term to
+20 GHz leaves out the top-plate switch's own turn-off bandwidth, so the estimate errs high.
+
+The model is memoryless. The whole stage carries part of each residue into the next cycles, and
+that memory is most of what model_match measures. At tt and a held input of 0.84 V, the residue
+error is 0.12 mV in the first cycle after a long reset (settle testbench) and 0.28 mV in the
+second (residue testbench with VIN held, run outside CI); the design notes give these runs. The
+model's slow share is the loop's single-step figure.
+
+Records too long for CI (a 65536-sample spectrum and a code-density linearity test over every
+code) are made by `make model` and listed in the Model records document.
 
 <!-- figure:model_spectrum Output spectrum of a 10-bit pipeline of repeated stages, model, tt -->
 
@@ -198,17 +223,25 @@ leaves at rising edge n + 5. The module's ports are listed below.
 | word | output | 10 | corrected output word |
 | valid | output | 1 | asserted from the fifth rising edge after reset |
 
-The self-checking bench, the reset test and the OpenROAD flow are not yet part of the sign-off,
-so the rows logic_mismatches, logic_reset, flow_setup_slack, flow_hold_slack and
-flow_route_violations have no figure (section 10).
+The self-checking testbench drives the module with the model's stage decisions and compares
+every word with the model's own correction: a coherent sine, a ramp past both ends of the range
+and random inputs, 4608 words, from stages with comparator offsets inside the redundancy, a
+Cs/Cf error and the code 10 on some stages. The reset test in Icarus starts with every input
+unknown, holds reset with the clock running, and counts every output bit that is X or Z from
+then on. The module goes through the kit's stock OpenROAD flow at 10 MHz with the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) libraries and a 5 % derate, and its routed slack and
+route violations are rows of section 4 (tag R for the RTL, L for the routed and extracted
+logic). A planted fault, one stage's alignment delay one register too long, fails the
+self-checking bench.
 
 ## 9. Design review
 
 The findings of the design review (DR1 to DR20) and the two cases of the second review are
-listed with their severity, their fix and the testbench and run that cover them in the Design
-review table, section 1 (Findings). The project's own rows in section 4 name the finding that
-each one covers. DR17 asks for the current drawn from every reference pin, which section 5
-gives.
+listed below with their severity, their fix and the testbench and run that cover them, as the
+Design review table gives them. "CI" there is the run named at the top of this datasheet's
+source tables, and the project's own rows in section 4 name the finding that each covers.
+
+<!-- table:review -->
 
 ## 10. Unmet rows
 
