@@ -8,6 +8,8 @@ bugle-mdac cmp_t bench
 .param odh=0 odl=0
 .param vslew=120e6 vrest=0.25 trel=0.5n
 .param seq=0
+.param thr_only=0
+.csparam thr_only={thr_only}
 
 * Supply, ladder and phases
 * TRK (P1E) is high from 0.5 to 49.6 ns of each 100 ns cycle, and STROBE rises at 50 ns.
@@ -86,6 +88,12 @@ if max(abs(thh), abs(thl)) gt 79m
   quit 1
 end
 print thr_hi_err_mv thr_lo_err_mv
+
+* Thresholds alone
+* The model bench sets thr_only: it needs the thresholds and nothing after them.
+if thr_only > 0.5
+  quit 0
+end
 
 
 * Seven cycles about the measured thresholds

@@ -109,7 +109,7 @@ def measure(vectors, workdir):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Icarus bench of the digital error correction")
     parser.add_argument("--vectors", default=VECTORS)
     args = parser.parse_args(argv)
     workdir = os.environ.get("SIGNOFF_DIR") or tempfile.mkdtemp(prefix="logic_")

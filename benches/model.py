@@ -27,9 +27,9 @@ SINE_SAMPLES, SINE_CYCLES = 4096, 1021
 SEED = 7
 
 
-def deck(*path):
+def deck(*path, extra=()):
     return bench_deck(os.path.join(ROOT, "benches", *path), os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"])
+                      os.environ["SIGNOFF_NETLIST"], extra)
 
 
 def table(path, columns, rows_min):
@@ -76,7 +76,8 @@ def array_caps(folder):
 
 def thresholds(folder):
     """Comparator trip points on the ladder, signed distance from VCM +- VREF/4."""
-    got = run(deck("cmp_t.sp"), folder, "cmp", ["thr_hi_err_mv", "thr_lo_err_mv"])
+    got = run(deck("cmp_t.sp", extra=[".param thr_only=1"]), folder, "cmp",
+              ["thr_hi_err_mv", "thr_lo_err_mv"])
     return got["thr_hi_err_mv"] * 1e-3, got["thr_lo_err_mv"] * 1e-3
 
 

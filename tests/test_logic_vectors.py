@@ -89,6 +89,7 @@ def test_garbled_vector_file_fails(tmp_path, change):
                           env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "run")})
     assert done.returncode != 0
     assert " = " not in done.stdout
+    assert "dec_vectors.txt" in done.stderr and "Traceback" not in done.stderr
 
 
 def test_testbench_stops_on_garbled_line(tmp_path):

@@ -7,8 +7,10 @@ VCM +- 75 mV, and amplifies the residue VRES - VCM = 2 (VIN - VCM) - D VREF with
 array and a three-stage op-amp with cascade-zero compensation, so that it holds 10-bit residue
 accuracy with the core supply down to 1.08 V. The whole stage runs on transistors (hand-written
 SPICE of sg13_lv devices, cap_cmim and rppd), and the op-amp core is drawn in Magic and runs
-extracted in every stage bench. The Python model, the pipeline's digital error correction and
-the datasheet come later.
+extracted in every stage bench. A Python model of the stage takes its parameters from the
+blocks' own runs and builds a 10-bit pipeline of repeated stages, whose 1.5-bit digital error
+correction is synthesisable SystemVerilog taken through the kit's stock OpenROAD flow. The
+datasheet is `doc/datasheet.md`.
 
 ## Block diagram
 
@@ -27,6 +29,13 @@ Blocks, one file each in `cells/`: `ota.sp` (the op-amp; its note is `doc/opamp.
 `bias.sp`, `capdac.sp` (array, switches, DAC and decoder), `cmp_n.sp`, `cmp_p.sp`, `ladder.sp`,
 `phasegen.sp`, and `mdac.sp` (the stage: wiring, and the estimated wire loads of the blocks that
 are not drawn). The op-amp core's layout is made by `layout/ota.tcl` (`make layout`).
+
+The model is `bugle/model.py` (numpy), with its command bench `benches/model.py` and the block
+decks in `benches/model/`. The digital error correction is `rtl/dec.sv`, with its Icarus
+testbenches `benches/dec_tb.sv` and `benches/dec_reset_tb.sv` (command bench
+`benches/logic.py`, vectors from the model by `tools/logic_vectors.py`) and its OpenROAD flow
+in `flow/` (command bench `benches/flow.py`). The model needs no scipy, which the
+specification names beside numpy, so scipy is not installed.
 
 ## Op-amp core layout
 
@@ -116,7 +125,8 @@ listed in `signoff/pending`. The stage is not signed off.
 
 ## Use
 
-    make test      pytest, make layout, then signoff run on signoff/ota.toml and signoff/mdac.toml
+    make test      pytest, make layout, signoff run on signoff/ota.toml and signoff/mdac.toml,
+                   then the datasheet and its plots from that run into build/doc
 
 Other targets:
 
@@ -126,7 +136,11 @@ Other targets:
                                   typ = tt, fast = ff_hot; VDD within 1.08 ... 1.32 V)
     make layout                   the op-amp core's GDS in build/layout
     make pex                      layout, extraction, the core's opamp_ol and the stage's residue
-    make model | datasheet        not built yet: they stop with a message
+    make model                    the model bench at tt, then its long records (a 65536-sample
+                                  spectrum, code-density linearity) into doc/model_records.md
+    make datasheet RUN="..."      plots and build/doc/datasheet.md from build/signoff (made
+                                  by make layout signoff first where it is missing), naming
+                                  the run; make datasheet-commit copies them into doc/
 
 `.ci/run` installs what it uses, runs `make test` with an empty HOME and prints
 `signoff/pending`. On a fresh clone of 4c72c22 its `make test` took 1554 s (26 minutes) on
