@@ -10,9 +10,13 @@ Each row of the specification (signoff/mdac.limits.toml) and of the project's ow
 netlist it ran on. Rows that the run did not measure are listed with empty figures.
 """
 import csv
+import os
 import re
 import sys
 import tomllib
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from signoff_build import FIXED_TAGS, TAG_TEXT  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 
@@ -63,7 +67,10 @@ def main(values_path, run_name):
             corner = r["where"].split()[0] if r["where"] else ""
             values.setdefault(r["row"], {}).setdefault(corner, []).append(float(r["value"]))
             netlist[r["row"]] = r["netlist"]
-            if r["netlist"] == "schematic" and r["row"] in bench_of and bench_of[r["row"]] in drawn:
+            bench = bench_of.get(r["row"])
+            if bench in FIXED_TAGS:
+                netlist[r["row"]] = TAG_TEXT[FIXED_TAGS[bench]]
+            elif r["netlist"] == "schematic" and bench in drawn:
                 netlist[r["row"]] = "extracted op-amp core"
     print("| row | figure | " + " | ".join(CORNERS) + " | limit | netlist |")
     print("|---|---|" + "---|" * (len(CORNERS) + 2))

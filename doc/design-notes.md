@@ -282,6 +282,18 @@ device's noise on the next stage's capacitor in the amplify connection is 143 uV
 input. The sum is 130 uV against 150 uV. The P1 term is integrated to 20 GHz, which leaves the
 top-plate switch's own turn-off bandwidth out and is the pessimistic side of the estimate.
 
+**The logic bench exited with an AttributeError in the CI run of 4708fec.** Its module
+docstring was taken out in a clean-up while argparse still read its description from it, and
+the testbench test that feeds a garbled vector file passed because that run failed too, for the
+wrong reason. Fix: a plain description; the test now also requires the vector file's name in
+the error and no traceback.
+
+**CI took 35.5 minutes once the model joined (make test 2134 s in the CI run of 4708fec).** The
+model bench runs for 10 minutes at tt under CI's load, 2 minutes of it in the comparator bench's
+later cycles, which the model does not need, and the planted sampling-unit fault runs the whole
+bench again. Fix: the comparator bench stops after its thresholds when the model bench sets
+thr_only. make test took 1927 s in the CI run of 46448d7.
+
 ## Crossings of the specification's ranges
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's
