@@ -177,3 +177,11 @@ def test_plots_of_another_run_fail(tmp_path):
     plots_listing(tmp_path, "another run")
     with pytest.raises(BuildError, match="not 'the test run'"):
         datasheet.read_plots(str(tmp_path), "the test run")
+
+
+def test_device_area_of_known_block(tmp_path):
+    assert datasheet.device_area(os.path.join(CASES, "area_block.sp")) == pytest.approx(105.9)
+    broken = tmp_path / "broken.sp"
+    broken.write_text("XM1 A B VSS VSS sg13_lv_nmos l=1u\n")
+    with pytest.raises(datasheet.BuildError):
+        datasheet.device_area(str(broken))

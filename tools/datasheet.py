@@ -241,6 +241,37 @@ def currents_table(config, config_dir):
     return lines + notes.lines()
 
 
+# Area estimate of the blocks not drawn
+# Each block's device area (MOS gate and diffusion, MIM plates, poly resistors) times the ratio of
+# the drawn core's area to its own device area. A finger's source and drain are taken as 0.3 um
+# each, shared between neighbouring fingers.
+DIFFUSION_UM = 0.3
+
+
+def device_area(path):
+    """Device area in um2 of one SPICE subcircuit file: MOS, cap_cmim and rppd instances."""
+    total = 0.0
+    for line in read_text(path).splitlines():
+        words = line.split(";")[0].split()
+        if not words or not words[0][0] in "Xx":
+            continue
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        model = next((w for w in words if "=" not in w and w.startswith(("sg13_", "cap_cmim",
+                                                                           "rppd"))), None)
+        if model is None:
+            continue
+        try:
+            width, length = (float(params[k].rstrip("u")) for k in ("w", "l"))
+            fingers = int(params.get("ng", "1"))
+        except (KeyError, ValueError):
+            raise BuildError(f"{path}: no w and l in {line.strip()!r}") from None
+        if model.startswith("sg13_"):
+            total += width / fingers * (fingers * length + (fingers + 1) * DIFFUSION_UM)
+        else:
+            total += width * length
+    return total
+
+
 def area_table(stage_config, core_dir):
     report = read_report(core_dir)
     notes = Notes()
@@ -266,6 +297,22 @@ def area_table(stage_config, core_dir):
     undrawn = [c for c in stage_config.get("library", {}).get("cells", []) if c not in drawn]
     lines.append(f"| Blocks not drawn | {', '.join(undrawn) or 'none'} | schematics with "
                  "estimated wire loads |")
+    if isinstance(area, (int, float)) and math.isfinite(area) and len(drawn) == 1:
+        core = drawn.pop()
+        core_devices = device_area(os.path.join(ROOT, "cells", f"{core}.sp"))
+        factor = area / core_devices
+        blocks = {c: device_area(os.path.join(ROOT, "cells", f"{c}.sp")) for c in undrawn}
+        rest = factor * sum(blocks.values())
+        lines.append(f"| Core's area over its device area | {factor:.2f} | drawn layout against "
+                     f"cells/{core}.sp ({core_devices:.0f} um2 of devices) |")
+        lines.append(f"| Blocks not drawn, estimate | {rest:.0f} um2: "
+                     + ", ".join(f"{c} {factor * a:.0f}" for c, a in blocks.items())
+                     + " | device area of each schematic times the core's ratio, an estimate |")
+        lines.append(f"| Stage, estimate | {area + rest:.0f} um2 ({(area + rest) * 1e-6:.3f} mm2) "
+                     "| core drawn, the rest estimated |")
+    else:
+        lines.append("| Blocks not drawn, estimate | " + notes.dash(
+            "No estimate: it needs the core's area and exactly one drawn block.") + " | |")
     return lines + notes.lines()
 
 

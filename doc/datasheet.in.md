@@ -144,15 +144,21 @@ or a sensor of many column groups loads its reference buffers with these current
 ## 6. Area and layout
 
 The op-amp core (the op-amp with Cc1, Cc2, Rf and the keeper's capacitor) is drawn from the
-kit's device generators by a Magic script, with a common-centroid input pair. Its sign-off
-results are listed below.
+kit's device generators by a Magic script, with a common-centroid input pair. The sign-off runs
+the kit's DRC deck in full, which includes the latch-up rule that every part of an N+ area outside
+a well lies within 20 um of a substrate tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f
+and their kin on Metal2 to TopMetal2); the core passed them in the run named at the top. Its
+sign-off results are listed below.
 
 <!-- table:area -->
 
 <!-- figure:layout Op-amp core layout -->
 
 The blocks that are not drawn carry estimated wire loads (route length times 0.1 fF/um) in their
-schematics. The area of the whole stage is not known until they are drawn.
+schematics. Their area in the table is an estimate: each block's device area (MOS gates with
+0.3 um of source and drain per finger, MIM plates, poly resistors) times the ratio that the
+drawn core shows between its area and its own device area. The bias block's line capacitors
+make up most of it.
 
 ## 7. Model and noise estimate
 

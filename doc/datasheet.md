@@ -229,8 +229,11 @@ or a sensor of many column groups loads its reference buffers with these current
 ## 6. Area and layout
 
 The op-amp core (the op-amp with Cc1, Cc2, Rf and the keeper's capacitor) is drawn from the
-kit's device generators by a Magic script, with a common-centroid input pair. Its sign-off
-results are listed below.
+kit's device generators by a Magic script, with a common-centroid input pair. The sign-off runs
+the kit's DRC deck in full, which includes the latch-up rule that every part of an N+ area outside
+a well lies within 20 um of a substrate tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f
+and their kin on Metal2 to TopMetal2); the core passed them in the run named at the top. Its
+sign-off results are listed below.
 
 | Item | Result | Source |
 |---|---|---|
@@ -240,13 +243,19 @@ results are listed below.
 | Extraction (capacitance only) | 1199 fF and 0 resistors of wiring in build/signoff/ota/netlists/ota.spice (pass) | sign-off of the core |
 | Sign-off of the core | PASS | report of the core's configuration |
 | Blocks not drawn | bias, capdac, cmp_n, cmp_p, ladder, phasegen | schematics with estimated wire loads |
+| Core's area over its device area | 1.90 | drawn layout against cells/ota.sp (39456 um2 of devices) |
+| Blocks not drawn, estimate | 57121 um2: bias 50293, capdac 4269, cmp_n 336, cmp_p 341, ladder 1710, phasegen 172 | device area of each schematic times the core's ratio, an estimate |
+| Stage, estimate | 132066 um2 (0.132 mm2) | core drawn, the rest estimated |
 
 ![Op-amp core layout](ota_layout.png)
 
 *Op-amp core layout. From the picture kept with the layout (tools/layout_png.py), not redrawn from this run.*
 
 The blocks that are not drawn carry estimated wire loads (route length times 0.1 fF/um) in their
-schematics. The area of the whole stage is not known until they are drawn.
+schematics. Their area in the table is an estimate: each block's device area (MOS gates with
+0.3 um of source and drain per finger, MIM plates, poly resistors) times the ratio that the
+drawn core shows between its area and its own device area. The bias block's line capacitors
+make up most of it.
 
 ## 7. Model and noise estimate
 
