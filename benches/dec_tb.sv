@@ -85,38 +85,23 @@ module dec_tb;
     return n >= 0 && n < nvec;
   endfunction
 
-  // After the falling edge before edge e: odd stages and the flash for edge e.
-  task automatic drive_odd(int e);
-    for (int s = 1; s <= 8; s += 2) begin
+  // Stages first, first + 2, ... for edge e: sample e - (s + 1) / 2 for stage s, which is
+  // e - j for both stage 2j - 1 and stage 2j. The flash goes with the odd stages.
+  task automatic drive(int first, int e);
+    for (int s = first; s <= 8; s += 2) begin
       int n = e - (s + 1) / 2;
       dh[s - 1] = in_range(n) ? v_dh[n][s - 1] : 1'bx;
       dl[s - 1] = in_range(n) ? v_dl[n][s - 1] : 1'bx;
     end
-    flash = in_range(e - Latency) ? v_flash[e - Latency] : 2'bxx;
+    if (first == 1) flash = in_range(e - Latency) ? v_flash[e - Latency] : 2'bxx;
   endtask
 
-  task automatic clear_odd();
-    for (int s = 1; s <= 8; s += 2) begin
+  task automatic clear(int first);
+    for (int s = first; s <= 8; s += 2) begin
       dh[s - 1] = 1'bx;
       dl[s - 1] = 1'bx;
     end
-    flash = 2'bxx;
-  endtask
-
-  // After edge e: even stages of edge e, held while clk is high.
-  task automatic drive_even(int e);
-    for (int s = 2; s <= 8; s += 2) begin
-      int n = e - s / 2;
-      dh[s - 1] = in_range(n) ? v_dh[n][s - 1] : 1'bx;
-      dl[s - 1] = in_range(n) ? v_dl[n][s - 1] : 1'bx;
-    end
-  endtask
-
-  task automatic clear_even();
-    for (int s = 2; s <= 8; s += 2) begin
-      dh[s - 1] = 1'bx;
-      dl[s - 1] = 1'bx;
-    end
+    if (first == 1) flash = 2'bxx;
   endtask
 
   // Checking
@@ -152,17 +137,17 @@ module dec_tb;
     repeat (3) @(posedge clk);
     @(negedge clk);
     #(T / 4) rst_n = 1'b1;
-    drive_odd(1);
+    drive(1, 1);
     for (int e = 1; e <= nvec - 1 + Latency; e++) begin
       @(posedge clk);
       #(HOLD);
-      clear_odd();
-      drive_even(e);
+      clear(1);
+      drive(2, e);
       @(negedge clk);
       check(e);
       #(HOLD);
-      clear_even();
-      drive_odd(e + 1);
+      clear(2);
+      drive(1, e + 1);
     end
 
     $display("mismatches = %0d", mismatches);

@@ -20,9 +20,11 @@ set_load 0.01 [all_outputs]
 # Stage decisions
 # Odd stages and the flash decide when clk falls and are taken on the next rising edge. Even
 # stages decide when clk rises and are taken on the falling edge. These half-cycle paths are
-# timed from the clock's own edges, with no exception. A decision is valid 4 ns after its edge
-# (rows cmp_valid and threshold_edge_valid) and is cleared no earlier than 0.5 ns (the least
-# non-overlap) after the opposite edge, which bounds hold.
+# timed from the clock's own edges, with no exception. A decision is taken as valid 4 ns after
+# its edge (the comparators' own budget; row cmp_valid, while threshold_edge_valid still misses
+# one decision 0.05 mV from a threshold at the slow corners), and as cleared no earlier than
+# 0.5 ns (the least non-overlap) after the opposite edge, which bounds hold. Both are
+# assumptions of these constraints, not simulated at the stage's DH and DL pins.
 set decide 4.0
 set clear  0.5
 set odd  [get_ports {dh[0] dh[2] dh[4] dh[6] dl[0] dl[2] dl[4] dl[6] flash[0] flash[1]}]

@@ -244,8 +244,10 @@ power_up_retries (mc.py: tran_to).
 ## Model
 
 Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
-extracted op-amp core, and from two runs of the residue deck outside CI with its held inputs
-changed as each entry says.
+extracted op-amp core, from two runs of the residue deck outside CI with its held inputs changed
+(falling order, and VIN held at 0.84 V), and from runs of benches/model/offset.sp outside CI with
+VIN and D changed (0.39 V with D = -1, 0.835 V with D = +1, three cycles), each on the tt and
+ss_cold netlists of the model bench's run folder.
 
 **ngspice's integrated noise totals were 10 to 15 mV (noise runs of the model bench, tt).** The
 kit's compiled device models give per-device integrated totals of up to 7.7e4 V^2 while their
@@ -293,6 +295,16 @@ model bench runs for 10 minutes at tt under CI's load, 2 minutes of it in the co
 later cycles, which the model does not need, and the planted sampling-unit fault runs the whole
 bench again. Fix: the comparator bench stops after its thresholds when the model bench sets
 thr_only. make test took 1927 s in the CI run of 46448d7.
+
+**Icarus 13 gave $isunknown = 1 for known variables (logic testbench draft).** Inside an
+automatic task, `$isunknown({h, l})` returned 1 for fully known values, so every vector line
+read as garbled. Fix: the testbench tests `(^{h, l}) === 1'bx`, which is X exactly when a bit
+is.
+
+**ngspice's cutout changes the current plot (settle bench, datasheet's step plot).** `cutout`
+makes its cut copy the current plot, so the settle bench's own measures, had they come after
+it, would have read the 100 ns window instead of the 40 us hold. Fix: the cut and its `wrdata`
+are the last lines of the control section.
 
 ## Crossings of the specification's ranges
 
