@@ -7,6 +7,15 @@ CONFIG  := signoff/mdac.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 
+# The drawn op-amp core, which every stage bench simulates extracted
+GDS            := build/layout/ota.gds
+LAYOUT_SOURCES := layout/ota.tcl layout/extblock.py cells/ota.sp
+MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY     ?= $(or $(PYTHON_EXE),python3)
+
+# A recipe that fails leaves no half-written GDS behind.
+.DELETE_ON_ERROR:
+
 # The specification's corners; the make names slow, typ and fast map onto three of them.
 CORNERS_ALL := tt ss_cold ss_hot ff_cold ff_hot
 corner_slow := ss_cold
@@ -30,17 +39,17 @@ help:
 	@echo "make datasheet RUN=\"...\"      plots and build/doc/datasheet.md from build/signoff, naming the run"
 	@echo "                              (PLOTS=\"...\" for some plots only; make datasheet-commit copies to doc/)"
 
-typ:
+typ: $(GDS)
 	@for b in residue opamp_ol loop supply; do \
 	  echo "== $$b at tt"; $(SIM) $$b --corner tt || exit 1; done
 
-corners:
+corners: $(GDS)
 	@for c in ss_cold ss_hot ff_cold ff_hot; do for b in $(ROW_BENCHES) $(OWN_BENCHES); do \
 	  echo "== $$b at $$c"; $(SIM) $$b --corner $$c || exit 1; done; done
 
 VDD    ?= 1.08
 CORNER ?= slow
-mc:
+mc: $(GDS)
 	@case "$(CORNER)" in slow|typ|fast) ;; \
 	  *) echo "make mc: unknown CORNER '$(CORNER)'; valid: slow (ss_cold), typ (tt), fast (ff_hot)"; exit 2;; esac
 	@$(PYTHON) -c "import sys; v = float('$(VDD)'); sys.exit(0 if 1.08 <= v <= 1.32 else 1)" 2>/dev/null || \
@@ -57,23 +66,30 @@ signoff:
 	@rc=0; signoff run signoff/ota.toml || rc=1; signoff run $(CONFIG) || rc=1; exit $$rc
 
 # Op-amp core: GDS from layout/ota.tcl, with the rppd blocking layer that Magic leaves out.
-MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-layout:
-	mkdir -p build/layout && rm -f build/layout/ota_magic.gds build/layout/ota.gds
+define draw_core
+	mkdir -p build/layout && rm -f build/layout/ota_magic.gds $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@! grep -i 'error' build/layout/magic.log
-	$(KLAYOUT_PY) layout/extblock.py build/layout/ota_magic.gds build/layout/ota.gds
+	$(KLAYOUT_PY) layout/extblock.py build/layout/ota_magic.gds $(GDS)
+endef
+
+$(GDS): $(LAYOUT_SOURCES)
+	$(draw_core)
+
+# make layout draws the core even when the GDS looks current, because the planted layout
+# fault patches layout/ota.tcl and rebuilds through it.
+layout:
+	$(draw_core)
 
 # Extraction, the core's bench and the stage's residue on the extracted core
-pex: layout
+pex: $(GDS)
 	signoff extract signoff/ota.toml ota
 	signoff sim signoff/ota.toml opamp_ol --corner tt
 	$(SIM) residue --corner tt
 
 # Model records: the model bench at tt, then the long records from its parameters
 MODEL_RUN := build/signoff/mdac.sim.model/spec/model/tt
-model: layout
+model: $(GDS)
 	$(SIM) model --corner tt
 	$(PYTHON) tools/model_records.py $(MODEL_RUN)/model_params.json \
 	  "the model bench at tt of commit $(shell git describe --always --dirty) (make model)" doc/model_records.md
