@@ -51,14 +51,50 @@ def test_vectors_cover_every_stage_code():
     assert rows[:, 3].min() == 0 and rows[:, 3].max() == 2 ** BITS - 1
 
 
+def word_from_bits(dh, dl, flash):
+    """Stage k (bit k - 1) adds DH + DL, which is D + 1 for every code, times 2^(9 - k)."""
+    word = flash
+    for k in range(1, STAGES + 1):
+        word += (((dh >> (k - 1)) & 1) + ((dl >> (k - 1)) & 1)) << (BITS - 1 - k)
+    return word
+
+
+def test_file_words_follow_from_their_bits():
+    rows = logic.read_vectors(VECTORS)
+    assert rows[0] == (0b00101001, 0b11101101, 0, 662)
+    wrong = [row for row in rows if word_from_bits(*row[:3]) != row[3]]
+    assert not wrong, f"{len(wrong)} vectors whose word does not follow from DH, DL and FLASH"
+
+
 # Model reference
-def test_correct_equals_ideal_word_for_ideal_pipeline():
+@pytest.mark.parametrize("codes, flash, word", [
+    ([1] * 8, 3, 1023),
+    ([-1] * 8, 0, 0),
+    ([0] * 8, 2, 512),
+    ([0, 0, 0, 0, 0, 0, 0, 1], 0, 512),
+    ([1, -1, 0, 0, 0, 0, 0, 0], 2, 640),
+    ([-1, 1, 0, 0, 0, 0, 0, 0], 1, 383),
+    ([1, -1, 0, 1, -1, 1, 0, 0], 0, 662),
+])
+def test_correct_gives_hand_typed_word(codes, flash, word):
+    assert correct(np.array([codes]), np.array([flash]))[0] == word
+
+
+# Half an LSB (0.29 mV) above a code's lower edge, clear of the floor's rounding
+@pytest.mark.parametrize("vin, word", [
+    (0.2403, 0), (0.3903, 256), (0.5403, 512), (0.5409, 513), (0.6903, 768), (0.8397, 1023),
+    (0.85, 1023), (0.23, 0),
+])
+def test_ideal_quantiser_gives_hand_typed_word(vin, word):
+    assert ideal_word(np.array([vin]))[0] == word
+
+
+def test_ideal_pipeline_gives_the_ideal_quantiser():
     lsb = 2 * VREF / 2 ** BITS
     steps = np.arange(2 ** BITS)[:, None] + np.array([0.1, 0.3, 0.5, 0.7, 0.9])[None, :]
     vin = np.concatenate([VCM - VREF + lsb * steps.ravel(),
                           VCM + VREF * np.array([-1.05, -1.01, 1.01, 1.05])])
-    codes, flash, words = Pipeline().convert(vin)
-    assert np.array_equal(correct(codes, flash), words)
+    _, _, words = Pipeline().convert(vin)
     assert np.array_equal(words, ideal_word(vin))
 
 
