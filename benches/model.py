@@ -42,15 +42,22 @@ def table(path, columns, rows_min):
 # ------------------------------------------------------------------------------------------
 # Block runs
 # ------------------------------------------------------------------------------------------
+def vd_curve(out, vd):
+    """Vd(OUT) in rising OUT, and the gain as the inverse slope of Vd within 50 mV of VCM."""
+    order = np.argsort(out)
+    out, vd = np.asarray(out)[order], np.asarray(vd)[order]
+    near = np.abs(out - VCM) < 0.05
+    if np.count_nonzero(near) < 3:
+        raise ModelError(f"{np.count_nonzero(near)} points of the Vd curve within 50 mV of VCM")
+    slope = np.polyfit(out[near], vd[near], 1)[0]
+    return tuple(out), tuple(vd), 1.0 / slope
+
+
 def opamp_curve(folder):
     """Vd(OUT) over the swing, from the op-amp's open-loop bench, and the gain at VCM."""
     run(deck("opamp_ol.sp"), folder, "opamp", ["dc_gain_db"])
     data = table(os.path.join(folder, "opamp_vd.txt"), 3, 100)
-    out, vd = data[:, 1], data[:, 2]
-    order = np.argsort(out)
-    out, vd = out[order], vd[order]
-    slope = np.polyfit(out[np.abs(out - VCM) < 0.05], vd[np.abs(out - VCM) < 0.05], 1)[0]
-    return tuple(out), tuple(vd), 1.0 / slope
+    return vd_curve(data[:, 1], data[:, 2])
 
 
 def loop_terms(folder):
@@ -84,6 +91,12 @@ def thresholds(folder):
 def zero_step_offset(folder):
     got = run(deck("model", "offset.sp"), folder, "offset", ["vres_end"])
     return got["vres_end"]
+
+
+def offset_of(stage, vres_zero):
+    """VRES of the zero-step input (VIN = 0.245 V at D = -1, so OUT stays at VSUM) less what
+    the stage's equations give there: positive when the stage ends above the model."""
+    return vres_zero - stage.residue(np.array([0.245]), d=np.array([-1]))[1][0]
 
 
 # ------------------------------------------------------------------------------------------
@@ -125,15 +138,22 @@ def rppd_check(vectors, frequency):
     return len(found)
 
 
-def noise_terms(folder, c_sample, temp_c, gain):
+def noise_figures(f1, v1, f2, v2, c_sample, temp_c, gain):
     """kT/C of sampling, the op-amp's share of the sampled voltage in P1, and every device's
     noise on the next stage's capacitor in P2 referred back through the stage's gain."""
-    f1, v1 = noise_run(folder, "noise_p1")
-    opamp = sum(np.abs(v1[k]) ** 2 for k in device_vectors(v1) if any(p in k for p in OPAMP_PATHS))
-    p1 = np.sqrt(integrate(f1, opamp))
-    f2, v2 = noise_run(folder, "noise_p2")
+    opamp = [k for k in device_vectors(v1) if any(p in k for p in OPAMP_PATHS)]
+    if not opamp:
+        raise ModelError("no device of the op-amp or its bias in the P1 noise run")
+    p1 = np.sqrt(integrate(f1, sum(np.abs(v1[k]) ** 2 for k in opamp)))
     p2 = np.sqrt(integrate(f2, np.abs(v2["onoise_spectrum"]) ** 2)) / gain
     ktc = np.sqrt(BOLTZMANN * (temp_c + 273.15) / c_sample)
+    return ktc, p1, p2
+
+
+def noise_terms(folder, c_sample, temp_c, gain):
+    f1, v1 = noise_run(folder, "noise_p1")
+    f2, v2 = noise_run(folder, "noise_p2")
+    ktc, p1, p2 = noise_figures(f1, v1, f2, v2, c_sample, temp_c, gain)
     rppd = [rppd_check(v, f) for f, v in ((f1, v1), (f2, v2))]
     return ktc, p1, p2, rppd
 
@@ -190,7 +210,7 @@ def main():
                       vd_levels=vd_levels, vd_volts=vd_volts, tau=tau, t_amp=T_AMP,
                       slow_levels=slow_levels, slow_share=slow_share,
                       off_hi=off_hi, off_lo=off_lo)
-        offset = vres_zero - stage.residue(np.array([0.245]), d=np.array([-1]))[1][0]
+        offset = offset_of(stage, vres_zero)
         stage = replace(stage, offset=offset)
 
         ktc, p1, p2, rppd = noise_terms(folder, cs + cf, temp_c, 1 + cs / cf)

@@ -6,6 +6,7 @@ import os
 import shutil
 import subprocess
 import sys
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -166,3 +167,94 @@ def test_code_density_of_ideal_and_broken_pipelines():
     assert ideal_records["dnl_max_lsb"] < 0.01 and ideal_records["inl_max_lsb"] < 0.01
     assert ideal_records["missing_codes"] == 0
     assert model_records.code_density(Stage(off_hi=0.1))["missing_codes"] > 0
+
+
+# Bench measurements
+def shuffled(*arrays):
+    order = np.random.default_rng(11).permutation(len(arrays[0]))
+    return [np.asarray(a)[order] for a in arrays]
+
+
+# The curve bends either way beyond 60 mV from VCM, where the fit must not look.
+@pytest.mark.parametrize("bend", [5e-3, -5e-3])
+def test_gain_is_the_inverse_slope_near_vcm(bend):
+    out = np.linspace(0.2, 0.9, 141)
+    vd = 20e-6 + (out - VSUM) / 2000.0 + bend * np.clip(np.abs(out - VCM) - 0.06, 0, None)
+    levels, volts, gain = bench.vd_curve(*shuffled(out, vd))
+    assert gain == pytest.approx(2000.0, rel=1e-6)
+    assert np.all(np.diff(levels) > 0)
+    assert np.allclose(volts, vd, rtol=0, atol=1e-15)
+
+
+def test_falling_vd_gives_a_negative_gain_that_the_stage_refuses():
+    out = np.linspace(0.2, 0.9, 141)
+    _, _, gain = bench.vd_curve(out, -(out - VSUM) / 2000.0)
+    assert gain == pytest.approx(-2000.0, rel=1e-6)
+    with pytest.raises(ModelError):
+        Stage(gain=gain)
+
+
+def test_gain_needs_points_near_vcm():
+    out = np.array([0.2, 0.3, 0.45, 0.7, 0.8])
+    with pytest.raises(ModelError):
+        bench.vd_curve(out, out / 2000.0)
+
+
+def noise_vectors(densities, top=1e10, points=2001):
+    """A noise run with flat densities (V/sqrt(Hz)) from 0 to top, named as ngspice names them."""
+    frequency = np.linspace(0.0, top, points)
+    vectors = {"frequency": frequency.astype(complex)}
+    total = 0.0
+    for name, density in densities.items():
+        vectors[name] = np.full(points, density, dtype=complex)
+        if not any(name.startswith(other + "_") for other in densities):
+            total += density ** 2
+    vectors["onoise_spectrum"] = np.full(points, np.sqrt(total), dtype=complex)
+    return frequency, vectors
+
+
+P1_DEVICES = {
+    "onoise_m.xdut.xota.mp1": 3e-9,                 # op-amp device
+    "onoise_m.xdut.xota.mp1_id": 3e-9,              # its own part, counted once
+    "onoise_r.xdut.xbias.r1": 4e-9,                 # bias device
+    "onoise_m.xdut.xcapdac.msw": 100e-9,            # switch, not the op-amp's share
+}
+
+
+@pytest.mark.parametrize("gain", [2.0, 4.0])
+def test_noise_terms_have_known_size(gain):
+    f1, v1 = noise_vectors(P1_DEVICES)
+    f2, v2 = noise_vectors({"onoise_m.xdut.xota.mp1": 6e-9, "onoise_r.xload.r2": 8e-9})
+    ktc, p1, p2 = bench.noise_figures(f1, v1, f2, v2, 3e-12, 27.0, gain)
+    assert ktc == pytest.approx(np.sqrt(1.380649e-23 * 300.15 / 3e-12), rel=1e-9)
+    assert p1 == pytest.approx(5e-9 * np.sqrt(1e10), rel=1e-9)
+    assert p2 == pytest.approx(10e-9 * np.sqrt(1e10) / gain, rel=1e-9)
+
+
+def test_p2_noise_is_divided_not_multiplied_by_the_gain():
+    f, v = noise_vectors({"onoise_m.xdut.xota.mp1": 1e-9})
+    _, _, low = bench.noise_figures(f, v, f, v, 3e-12, 27.0, 2.0)
+    _, _, high = bench.noise_figures(f, v, f, v, 3e-12, 27.0, 4.0)
+    assert low == pytest.approx(2 * high, rel=1e-12)
+
+
+def test_noise_without_the_opamp_fails():
+    f, v = noise_vectors({"onoise_m.xdut.xcapdac.msw": 1e-9})
+    with pytest.raises(ModelError):
+        bench.noise_figures(f, v, f, v, 3e-12, 27.0, 2.0)
+
+
+@pytest.mark.parametrize("error", [0.2e-3, -0.35e-3])
+@pytest.mark.parametrize("stage", [Stage(), Stage(gain=800.0, beta=0.45, tau=8e-9)],
+                         ids=["ideal", "finite"])
+def test_offset_has_its_sign(stage, error):
+    vres_zero = VSUM + error
+    offset = bench.offset_of(stage, vres_zero)
+    assert offset == pytest.approx(error, abs=1e-12)
+    _, fitted = replace(stage, offset=offset).residue(np.array([0.245]), d=np.array([-1]))
+    assert fitted[0] == pytest.approx(vres_zero, abs=1e-12)
+
+
+def test_offset_input_is_a_zero_step():
+    _, vres = Stage(gain=800.0, tau=8e-9).residue(np.array([0.245]), d=np.array([-1]))
+    assert vres[0] == pytest.approx(VSUM, abs=1e-12)
