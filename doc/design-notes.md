@@ -140,13 +140,16 @@ price: 4.06 ns from P2 to a leg at ss_hot against the 4 ns window (dac_connectio
 **The static operating point failed with NaN (idle decoder, -40 C; whole stage at ss_cold with
 mismatch).** The stage's direct Newton operating point returned NaN in the kit's rppd model far
 from the solution (replacing the ladder's or Rf's rppd by a plain resistor made one failing case
-converge). In the first whole sign-off run 6 of the 30 mc samples stopped there. Fix:
-`rshunt=1e12` and `noopiter` in the sign-off options; a first guess (`.nodeset`) for the analog
-nodes in the bench fixture; in the mc bench, each sample's own operating point kept as the first
-guess of all its runs, then for a run that still fails, in turn a looser Newton voltage
-tolerance, the KLU solver, a tighter pivot tolerance, and an operating point found at the run's
-own VIN. The bench prints how many runs needed any of it (op_fallback_runs, up to 12 of 25 in a
-sample). A uic start from the sample's operating point was tried and failed at its first step.
+converge). In the first whole sign-off run 6 of the 30 mc samples stopped there. The first
+fix was `rshunt=1e12` and `noopiter` in the sign-off options, a first guess (`.nodeset`) in the
+bench fixture, and a chain of operating-point fallbacks in the mc bench. A uic start from the
+sample's operating point was tried then and failed at its first step. Fix: the mismatch runs,
+like every transient of the whole stage, take no operating point and start from 0 V with the
+supply and bias ramped (DR12, above), so the fallbacks and noopiter went. The sign-off options
+keep `rshunt=1e12`, with `itl1=3000` for the benches that still take an operating point (the
+AC benches and the block benches). The fixture still carries its `.nodeset`, which no bench that
+includes the fixture uses, since each starts with uic. A power-up run that stops runs once
+more at a 5 ns step cap (power_up_retries, below).
 
 **Decoder delay 4.06 ns at ss_hot (own row, 4 ns).** A chain at L = 1.15 um met it (1.6 ns) but
 at ff_cold closed the VCM leg for 0.2 ns before the decided leg, against the bench's emulation

@@ -9,7 +9,9 @@ Op-amp core: structure, hand equations and figures
 ## 1. Structure
 
 The op-amp (`cells/ota.sp`) is a single-ended three-stage amplifier with cascade-zero
-compensation, biased by `cells/bias.sp` from the 10 uA bench current.
+compensation, biased by `cells/bias.sp` from the 10 uA bench current. The compensation is the
+cascade-zero method of "Three-Stage Operational Amplifier with Frequency Compensation Using
+Cascade Zero" (Jin, Seo, Kim and Cho, Electronics, 2023), sections 2 and 3.
 
 | Stage | Devices | Output |
 |---|---|---|
