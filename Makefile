@@ -13,9 +13,6 @@ LAYOUT_SOURCES := layout/ota.tcl layout/extblock.py cells/ota.sp
 MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY     ?= $(or $(PYTHON_EXE),python3)
 
-# A recipe that fails leaves no half-written GDS behind.
-.DELETE_ON_ERROR:
-
 # The specification's corners; the make names slow, typ and fast map onto three of them.
 CORNERS_ALL := tt ss_cold ss_hot ff_cold ff_hot
 corner_slow := ss_cold
@@ -66,11 +63,12 @@ signoff:
 	@rc=0; signoff run signoff/ota.toml || rc=1; signoff run $(CONFIG) || rc=1; exit $$rc
 
 # Op-amp core: GDS from layout/ota.tcl, with the rppd blocking layer that Magic leaves out.
+# A failed step leaves no GDS, so that the next run draws the core again.
 define draw_core
 	mkdir -p build/layout && rm -f build/layout/ota_magic.gds $(GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic.log 2>&1 < /dev/null
 	@! grep -i 'error' build/layout/magic.log
-	$(KLAYOUT_PY) layout/extblock.py build/layout/ota_magic.gds $(GDS)
+	$(KLAYOUT_PY) layout/extblock.py build/layout/ota_magic.gds $(GDS) || { rm -f $(GDS); exit 1; }
 endef
 
 $(GDS): $(LAYOUT_SOURCES)
