@@ -59,13 +59,13 @@ XCb    nsum bp cap_cmim w=31.6u l=31.6u
 
 .control
 set wr_singlescale
-compose vt_list values 0.24 0.54 0.84
-compose dh_list values 0 0 1
-compose dl_list values 0 1 1
+compose vt_list values 0.24 0.39 0.54 0.69 0.84
+compose dh_list values 0    0    0    1    1
+compose dl_list values 0    0    1    1    1
 let k = 0
-while k < 3
+while k < length(vt_list)
 
-* OUT at 0.24, 0.54, 0.84 V with D = -1, 0, +1
+* OUT at 0.24, 0.39, 0.54, 0.69, 0.84 V with D = -1, -1, 0, +1, +1
   let vt_k = vt_list[k]
   let dh_k = dh_list[k]
   let dl_k = dl_list[k]
@@ -87,6 +87,9 @@ while k < 3
     echo "doublet: OUT not held at $&vt_k V, no figure"
     quit 1
   end
+  set level = $&k
+  let held_{$level} = vout_k
+  print held_{$level}
 
 * Voltage injection
 * Each run starts from a fresh plot, so a failed run leaves no frequency vector behind.
@@ -126,13 +129,13 @@ while k < 3
   let t = (tvv*ti - 1)/(tvv + ti + 2)
   let t_re = real(t)
   let t_im = imag(t)
-  set level = $&k
   wrdata doublet_t{$level}.txt t_re t_im
   let k = k + 1
 end
 
 * Levels written
-* Each level's file holds frequency, Re T and Im T. The script fits them and prints the figures.
+* Each level's file holds frequency, Re T and Im T. The script fits them and prints the figures,
+* each level's slow terms scaled by its own step from VSUM.
 let loop_levels = k
 print loop_levels
 .endc
