@@ -241,6 +241,30 @@ did not remove it. Fix: every power-up deck runs a stopped run once more at a 5 
 the decks used before without a stop in two whole CI runs, and prints the count as
 power_up_retries (mc.py: tran_to).
 
+**The doublet bench put a 0.59 V step on every output level (DR22).** P2 starts with OUT at
+VSUM (0.25 V), so the step to 0.24 V is 10 mV and the step to 0.54 V is 0.29 V, yet every
+level's slow share was multiplied by 0.59 V. The low levels read up to 59 times too large, and
+the reading that ff_hot wants less Cc1 at 0.24 V came from this alone. Fix: each level is scaled
+by its own step |VRES - VSUM|, and five levels are swept (0.24, 0.39, 0.54, 0.69, 0.84 V at
+D = -1, -1, 0, +1, +1). The fit's orders must still agree on the slow share to 5 % or 1 uV of the
+largest step at every level, since 1 uV of a 10 mV step would accept two fits 1e-4 apart.
+`tests/test_doublet.py` feeds a loop gain with one known doublet, zero below and above its pole,
+through the bench's own functions. With `signoff sim signoff/mdac.toml doublet --corner C` on
+commit b4aa1d6 (op-amp core extracted) the worst level is 0.84 V at both corners run. The table
+below gives the tail at each level and the 23 kHz term within it.
+
+| OUT (V) | step (V) | tt tail (mV) | tt 23 kHz term (mV) | ff_hot tail (mV) | ff_hot 23 kHz term (mV) |
+|---------|----------|--------------|---------------------|------------------|-------------------------|
+| 0.24    | 0.01     | 0.0004       | -0.0003             | 0.0006           | -0.0013                 |
+| 0.39    | 0.14     | 0.0157       | 0.0060              | 0.0135           | 0.0038                  |
+| 0.54    | 0.29     | 0.0403       | 0.0194              | 0.0409           | 0.0207                  |
+| 0.69    | 0.44     | 0.0651       | 0.0338              | 0.0738           | 0.0417                  |
+| 0.84    | 0.59     | 0.0850       | 0.0425              | 0.0851           | 0.0590                  |
+
+The 23 kHz pair has the same sign at both corners at every level (its zero crosses its pole
+between 0.24 and 0.39 V), so the corners do not pull its balance apart. The rest of each tail comes from the 0.6 to 1.9 MHz modes (DR21). The
+other corners were not run with the new bench.
+
 ## Model
 
 Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
