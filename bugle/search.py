@@ -2,20 +2,24 @@
 # search.py
 # Threshold search by bisection
 # ------------------------------------------------------------------------------------------
-"""Threshold finder: bisection on a comparator's decision.
+"""Threshold finder: bisection on a comparator's decisions.
 
-decide(v) runs the circuit with the input held at v and returns True where the comparator
-decides high (v above its threshold). The threshold is bracketed by [lo, hi] with decide(lo)
-False and decide(hi) True; each step halves the bracket, and the search stops after a fixed
-count of steps, the least that brings the bracket under the resolution. The estimate is the
-bracket's midpoint, so it lies within resolution / 2 of every threshold consistent with the
-decisions seen.
+The search starts at the centre of centre +- span and steps by span/2, span/4, ... after each
+decision, down by the step where the comparator decided high (the input above its threshold) and
+up where it decided low, until the bracket is under the resolution. The circuit may run the
+search itself (one decision a clock cycle, each level set by the decisions before it); replay
+gives the levels that a correct search visits, to check the run against.
+
+The threshold is bracketed by the highest level decided low and the lowest decided high, and the
+estimate is the bracket's midpoint, within resolution / 2 of every threshold consistent with the
+decisions. The ends of centre +- span are never decided, so a threshold within the last step of
+either end counts as outside the span.
 """
 import math
 
 
 class BracketError(ValueError):
-    """The decisions at the ends of the bracket do not straddle a threshold."""
+    """The decisions do not straddle a threshold, or contradict one another."""
 
 
 def steps_for(lo, hi, resolution):
@@ -26,42 +30,42 @@ def steps_for(lo, hi, resolution):
     return max(0, math.ceil(math.log2((hi - lo) / resolution) - 1e-9))
 
 
-def find_thresholds(decide_all, brackets, resolution):
-    """Several bisections in lock-step, one call of decide_all per step: decide_all(vs) returns
-    the decision at each vs[k], so one circuit run may decide every comparator at once. Returns
-    one (threshold, bracket, decisions) per bracket, as find_threshold does."""
-    los = [lo for lo, _ in brackets]
-    his = [hi for _, hi in brackets]
-    decisions = [[] for _ in brackets]
-
-    def ask(vs):
-        ds = decide_all(list(vs))
-        if len(ds) != len(vs):
-            raise TypeError(f"decide_all gave {len(ds)} decisions for {len(vs)} inputs")
-        for k, (v, d) in enumerate(zip(vs, ds)):
-            if not isinstance(d, bool):
-                raise TypeError(f"decision {k} at {v} is {d!r}, not a bool")
-            decisions[k].append((v, d))
-        return ds
-
-    for k, d in enumerate(ask(los)):
-        if d:
-            raise BracketError(f"bracket {k} decides high already at the low end {los[k]}")
-    for k, d in enumerate(ask(his)):
-        if not d:
-            raise BracketError(f"bracket {k} decides low still at the high end {his[k]}")
-    steps = max(steps_for(lo, hi, resolution) for lo, hi in brackets)
-    for _ in range(steps):
-        mids = [0.5 * (lo + hi) for lo, hi in zip(los, his)]
-        for k, d in enumerate(ask(mids)):
-            if d:
-                his[k] = mids[k]
-            else:
-                los[k] = mids[k]
-    return [(0.5 * (lo + hi), (lo, hi), d) for lo, hi, d in zip(los, his, decisions)]
+def decisions_for(span, resolution):
+    """The count of decisions that brings centre +- span under resolution."""
+    return steps_for(-span, span, resolution)
 
 
-def find_threshold(decide, lo, hi, resolution):
-    """Return (threshold, bracket, decisions): the midpoint of the final bracket, the bracket
-    (lo, hi), and the list of (v, decision) pairs in the order they were simulated."""
-    return find_thresholds(lambda vs: [decide(v) for v in vs], [(lo, hi)], resolution)[0]
+def replay(centre, span, resolution, highs):
+    """The levels at which a search of centre +- span made the decisions highs (True where the
+    comparator decided high), in order: one level a decision."""
+    if len(highs) > decisions_for(span, resolution):
+        raise ValueError(f"{len(highs)} decisions, more than the search makes")
+    for k, high in enumerate(highs):
+        if not isinstance(high, bool):
+            raise TypeError(f"decision {k} is {high!r}, not a bool")
+    levels = [centre]
+    for k, high in enumerate(highs[:-1]):
+        step = span / 2 ** (k + 1)
+        levels.append(levels[-1] - step if high else levels[-1] + step)
+    return levels[:len(highs)]
+
+
+def threshold_from(decisions, resolution):
+    """(estimate, (lo, hi)) from (level, high) pairs: the midpoint of the bracket between the
+    highest level decided low and the lowest decided high."""
+    for k, (level, high) in enumerate(decisions):
+        if not isinstance(high, bool):
+            raise TypeError(f"decision {k} at {level} is {high!r}, not a bool")
+        if not math.isfinite(level):
+            raise ValueError(f"decision {k} has no finite level: {level}")
+    lows = [level for level, high in decisions if not high]
+    highs = [level for level, high in decisions if high]
+    if not lows or not highs:
+        side = "high" if highs else "low"
+        raise BracketError(f"every decision of {len(decisions)} was {side}: no threshold in the span")
+    lo, hi = max(lows), min(highs)
+    if lo >= hi:
+        raise BracketError(f"decided high at {hi} but low at {lo} above it")
+    if hi - lo > resolution * (1 + 1e-9):
+        raise BracketError(f"bracket {lo} to {hi} is wider than the resolution {resolution}")
+    return 0.5 * (lo + hi), (lo, hi)
