@@ -249,21 +249,23 @@ by its own step |VRES - VSUM|, and five levels are swept (0.24, 0.39, 0.54, 0.69
 D = -1, -1, 0, +1, +1). The fit's orders must still agree on the slow share to 5 % or 1 uV of the
 largest step at every level, since 1 uV of a 10 mV step would accept two fits 1e-4 apart.
 `tests/test_doublet.py` feeds a loop gain with one known doublet, zero below and above its pole,
-through the bench's own functions. With `signoff sim signoff/mdac.toml doublet --corner C` on
-commit b4aa1d6 (op-amp core extracted) the worst level is 0.84 V at both corners run. The table
-below gives the tail at each level and the 23 kHz term within it.
+through the bench's own functions. The table below gives the tail at each level from
+`signoff sim signoff/mdac.toml doublet --corner C` (op-amp core extracted), at tt and ff_hot on
+commit b4aa1d6 and at the other corners on ba11d62, whose bench is the same.
 
-| OUT (V) | step (V) | tt tail (mV) | tt 23 kHz term (mV) | ff_hot tail (mV) | ff_hot 23 kHz term (mV) |
-|---------|----------|--------------|---------------------|------------------|-------------------------|
-| 0.24    | 0.01     | 0.0004       | -0.0003             | 0.0006           | -0.0013                 |
-| 0.39    | 0.14     | 0.0157       | 0.0060              | 0.0135           | 0.0038                  |
-| 0.54    | 0.29     | 0.0403       | 0.0194              | 0.0409           | 0.0207                  |
-| 0.69    | 0.44     | 0.0651       | 0.0338              | 0.0738           | 0.0417                  |
-| 0.84    | 0.59     | 0.0850       | 0.0425              | 0.0851           | 0.0590                  |
+| OUT (V) | step (V) | tt (mV) | ss_cold (mV) | ss_hot (mV) | ff_cold (mV) | ff_hot (mV) |
+|---------|----------|---------|--------------|-------------|--------------|-------------|
+| 0.24    | 0.01     | 0.0004  | 0.0005       | 0.0003      | 0.0008       | 0.0006      |
+| 0.39    | 0.14     | 0.0157  | 0.0125       | 0.0095      | 0.0178       | 0.0135      |
+| 0.54    | 0.29     | 0.0403  | 0.0301       | 0.0331      | 0.0433       | 0.0409      |
+| 0.69    | 0.44     | 0.0651  | 0.0492       | 0.0524      | 0.0727       | 0.0738      |
+| 0.84    | 0.59     | 0.0850  | 0.0526       | 0.0335      | 0.1021       | 0.0851      |
 
-The 23 kHz pair has the same sign at both corners at every level (its zero crosses its pole
-between 0.24 and 0.39 V), so the corners do not pull its balance apart. The rest of each tail comes from the 0.6 to 1.9 MHz modes (DR21). The
-other corners were not run with the new bench.
+The worst level is 0.84 V except at ss_hot, where it is 0.69 V, a level the old sweep lacked. The
+cascade-zero term (16 to 37 kHz over the corners) at 0.84 V reads 0.0425, 0.0177, -0.0052,
+0.0518 and 0.0590 mV in the table's order. It is positive (zero above its pole) at every level
+from 0.39 V up except at ss_hot, 0.84 V, so the corners do not pull its balance apart as the
+0.59 V scaling suggested. The rest of each tail comes from the 0.5 to 2.3 MHz modes (DR21).
 
 ## Model
 
