@@ -261,11 +261,39 @@ commit b4aa1d6 and at the other corners on ba11d62, whose bench is the same.
 | 0.69    | 0.44     | 0.0651  | 0.0492       | 0.0524      | 0.0727       | 0.0738      |
 | 0.84    | 0.59     | 0.0850  | 0.0526       | 0.0335      | 0.1021       | 0.0851      |
 
-The worst level is 0.84 V except at ss_hot, where it is 0.69 V, a level the old sweep lacked. The
-cascade-zero term (16 to 37 kHz over the corners) at 0.84 V reads 0.0425, 0.0177, -0.0052,
+The worst level is 0.84 V except at ss_hot, where it is 0.69 V, a level the old sweep lacked.
+The cascade-zero term (16 to 37 kHz over the corners) at 0.84 V reads 0.0425, 0.0177, -0.0052,
 0.0518 and 0.0590 mV in the table's order. It is positive (zero above its pole) at every level
 from 0.39 V up except at ss_hot, 0.84 V, so the corners do not pull its balance apart as the
 0.59 V scaling suggested. The rest of each tail comes from the 0.5 to 2.3 MHz modes (DR21).
+
+**The mismatch bench's threshold search took two thirds of a sample.** Each sample ran nine
+decision runs (the two ends of +-64 mV and seven halvings to 1 mV), each after its own 15 us
+power-up. In `signoff sim signoff/mdac.toml mc --corner ss_cold --samples 3 -j 1` on commit
+29187f8 a sample took 54 to 61 s for its gain run and 124 to 132 s for its decision runs. A
+decision run took 13.6 s, of which loading and power-up were 6.7 s (a run stopped 10 ns after
+the power-up, outside CI), and a 100 ns cycle of the whole stage costs 3.5 to 5.5 s of CPU, so
+the cycles weigh about as much as the power-ups. Fix: one run finds both thresholds after one
+power-up. Even cycles hold the upper search's level and odd cycles the lower one's, and each
+level is set by the decisions of the cycles before it. The bench's behavioural sources hold
+DH and DL from 80 to 90 ns into each cycle on 1 pF nodes, and nothing enters the stage. The
+ends are no longer decided, so a threshold in the last 1 mV of either end of the span fails
+the sample, as one outside the span does. Before, it read 63.5 mV and failed the 60 mV limit.
+The script checks every held level against the bisection that its decisions call for
+(`bugle/search.py`, replay), and `tests/test_search.py` runs the search deck in ngspice with
+ideal comparators. The same command on commit ba11d62 gave the same thresholds in all three
+samples (0.6075, 0.6095 and 0.6285 V, 0.4615, 0.4665 and 0.4675 V) and the same gain errors.
+The table below gives the run times, one ngspice run at a time, on a shared 8-core machine.
+
+| run                          | before (29187f8) | after (ba11d62) |
+|------------------------------|------------------|-----------------|
+| 3 samples, wall              | 561 s            | 416 s           |
+| 3 samples, CPU               | 562 s            | 417 s           |
+| threshold search, one sample | 124 to 132 s     | 72 to 87 s      |
+| runs in the search           | 9                | 1 (14 cycles)   |
+
+The saving is about a quarter of a sample, since the fourteen decision cycles remain and cost
+about as much as the power-ups saved.
 
 ## Model
 
