@@ -143,7 +143,6 @@ def test_search_run_with_a_mid_rail_decision_fails(tmp_path):
 # The search run's figures
 def figures(hi, lo):
     """What a search run prints for ideal comparators at hi and lo."""
-    count = decisions_for(mc.SPAN, mc.RESOLUTION)
     fig = {}
     for j, (centre, threshold) in enumerate(((mc.VTH_HI, hi), (mc.VTH_LO, lo))):
         _, levels = search(lambda v: v > threshold, centre, mc.SPAN, mc.RESOLUTION)
