@@ -244,6 +244,60 @@ did not remove it. Fix: every power-up deck runs a stopped run once more at a 5 
 the decks used before without a stop in two whole CI runs, and prints the count as
 power_up_retries (mc.py: tran_to).
 
+**The doublet bench put a 0.59 V step on every output level (DR22).** P2 starts with OUT at
+VSUM (0.25 V), so the step to 0.24 V is 10 mV and the step to 0.54 V is 0.29 V, yet every
+level's slow share was multiplied by 0.59 V. The low levels read up to 59 times too large, and
+the reading that ff_hot wants less Cc1 at 0.24 V came from this alone. Fix: each level is scaled
+by its own step |VRES - VSUM|, and five levels are swept (0.24, 0.39, 0.54, 0.69, 0.84 V at
+D = -1, -1, 0, +1, +1). The fit's orders must still agree on the slow share to 5 % or 1 uV of the
+largest step at every level, since 1 uV of a 10 mV step would accept two fits 1e-4 apart.
+`tests/test_doublet.py` feeds a loop gain with one known doublet, zero below and above its pole,
+through the bench's own functions. The table below gives the tail at each level from
+`signoff sim signoff/mdac.toml doublet --corner C` (op-amp core extracted), at tt and ff_hot on
+commit b4aa1d6 and at the other corners on ba11d62, whose bench is the same.
+
+| OUT (V) | step (V) | tt (mV) | ss_cold (mV) | ss_hot (mV) | ff_cold (mV) | ff_hot (mV) |
+|---------|----------|---------|--------------|-------------|--------------|-------------|
+| 0.24    | 0.01     | 0.0004  | 0.0005       | 0.0003      | 0.0008       | 0.0006      |
+| 0.39    | 0.14     | 0.0157  | 0.0125       | 0.0095      | 0.0178       | 0.0135      |
+| 0.54    | 0.29     | 0.0403  | 0.0301       | 0.0331      | 0.0433       | 0.0409      |
+| 0.69    | 0.44     | 0.0651  | 0.0492       | 0.0524      | 0.0727       | 0.0738      |
+| 0.84    | 0.59     | 0.0850  | 0.0526       | 0.0335      | 0.1021       | 0.0851      |
+
+The worst level is 0.84 V except at ss_hot, where it is 0.69 V, a level the old sweep lacked.
+The cascade-zero term (16 to 37 kHz over the corners) at 0.84 V reads 0.0425, 0.0177, -0.0052,
+0.0518 and 0.0590 mV in the table's order. It is positive (zero above its pole) at every level
+from 0.39 V up except at ss_hot, 0.84 V, so the corners do not pull its balance apart as the
+0.59 V scaling suggested. The rest of each tail comes from the 0.5 to 2.3 MHz modes (DR21).
+
+**The mismatch bench's threshold search took two thirds of a sample.** Each sample ran nine
+decision runs (the two ends of +-64 mV and seven halvings to 1 mV), each after its own 15 us
+power-up. In `signoff sim signoff/mdac.toml mc --corner ss_cold --samples 3 -j 1` on commit
+29187f8 a sample took 54 to 61 s for its gain run and 124 to 132 s for its decision runs. A
+decision run took 13.6 s, of which loading and power-up were 6.7 s (a run stopped 10 ns after
+the power-up, outside CI), and a 100 ns cycle of the whole stage costs 3.5 to 5.5 s of CPU, so
+the cycles weigh about as much as the power-ups. Fix: one run finds both thresholds after one
+power-up. Even cycles hold the upper search's level and odd cycles the lower one's, and each
+level is set by the decisions of the cycles before it. The bench's behavioural sources hold
+DH and DL from 80 to 90 ns into each cycle on 1 pF nodes, and nothing enters the stage. The
+ends are no longer decided, so a threshold in the last 1 mV of either end of the span fails
+the sample, as one outside the span does. Before, it read 63.5 mV and failed the 60 mV limit.
+The script checks every held level against the bisection that its decisions call for
+(`bugle/search.py`, replay), and `tests/test_search.py` runs the search deck in ngspice with
+ideal comparators. The same command on commit ba11d62 gave the same thresholds in all three
+samples (0.6075, 0.6095 and 0.6285 V, 0.4615, 0.4665 and 0.4675 V) and the same gain errors.
+The table below gives the run times, one ngspice run at a time, on a shared 8-core machine.
+
+| run                          | before (29187f8) | after (ba11d62) |
+|------------------------------|------------------|-----------------|
+| 3 samples, wall              | 561 s            | 416 s           |
+| 3 samples, CPU               | 562 s            | 417 s           |
+| threshold search, one sample | 124 to 132 s     | 72 to 87 s      |
+| runs in the search           | 9                | 1 (14 cycles)   |
+
+The saving is about a quarter of a sample, since the fourteen decision cycles remain and cost
+about as much as the power-ups saved.
+
 ## Model
 
 Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
