@@ -316,15 +316,17 @@ def area_table(stage_config, core_dir):
     return lines + notes.lines()
 
 
+# The doublet bench's output levels, in the order of its figures
+DOUBLET_LEVELS = (0.24, 0.39, 0.54, 0.69, 0.84)
+
 MODEL_PARAMETERS = [
     ("gain_db", "op-amp DC gain at VCM", "dB", "opamp_ol, Vd(OUT) sweep"),
     ("beta", "feedback factor Cf / C(SUM)", "", "model/array.sp"),
     ("tau_ns", "closed-loop time constant 1 / (2 pi f_c)", "ns", "doublet.sp loop gain"),
     ("cs_over_cf", "capacitor ratio r", "", "model/array.sp"),
     ("c_sample_pf", "sampling capacitance Cs + Cf", "pF", "model/array.sp"),
-    ("slow_share_ppm_0", "slow share at 48 ns, OUT = 0.24 V", "ppm", "doublet.sp, fitted"),
-    ("slow_share_ppm_1", "slow share at 48 ns, OUT = 0.54 V", "ppm", "doublet.sp, fitted"),
-    ("slow_share_ppm_2", "slow share at 48 ns, OUT = 0.84 V", "ppm", "doublet.sp, fitted"),
+    *[(f"slow_share_ppm_{k}", f"slow share at 48 ns, OUT = {level:.2f} V", "ppm", "doublet.sp, fitted")
+      for k, level in enumerate(DOUBLET_LEVELS)],
     ("offset_mv", "offset at OUT, zero step", "mV", "model/offset.sp"),
     ("off_hi_mv", "upper threshold from VCM + 75 mV", "mV", "cmp_t.sp bisection"),
     ("off_lo_mv", "lower threshold from VCM - 75 mV", "mV", "cmp_t.sp bisection"),
