@@ -83,9 +83,56 @@ source C21: 0.16 mV at tt; the 20 kHz mode stayed, set by the NMOS side, whose d
 triode (C21 about 0.16 V). (2) Cascodes 32 um wide, so they saturate at a lower VDS: tt 0.062,
 ff_hot 0.23 mV. (3) Tail 300 uA and pair 2 x 200 um (gm1 doubled), Cc1 and Cc2 rebalanced: tt
 0.043, ss_cold 0.037, ss_hot 0.052, ff_cold 0.055, ff_hot 0.095 mV. A longer output driver
-(0.45 um) raised A3 but moved the balance the wrong way at ff_hot (0.29 mV). The corners pull the
-balance apart: tt wants more Cc1 at 0.54 and 0.84 V, ff_hot less at 0.24 V. The row stays
-pending with its figure from the sign-off run. The residue row is met at every corner.
+(0.45 um) raised A3 but moved the balance the wrong way at ff_hot (0.29 mV). These runs read the
+corners as pulling the balance apart (tt wanting more Cc1 at 0.54 and 0.84 V, ff_hot less at
+0.24 V). That reading came from the 0.59 V step put on the 0.24 V level (DR22, section Benches),
+and half of the tt figure came from the bias lines (DR21, next notes). The row is met since the
+op-amp was resized (below).
+
+**Bias-line modes in the doublet figure at tt (DR21).** On the landed circuit (commit 29187f8,
+doublet bench of three levels, core extracted, tt) the 0.84 V level's tail of 0.085 mV was a
+23.2 kHz term (+0.043 mV), a 0.64 MHz term (+0.016 mV) and a 1.84 MHz term (+0.026 mV). One line
+at a time was held by an ideal 100 uF capacitor (to VDD, VBNC to ground) in a copy of the deck,
+outside CI (`signoff sim signoff/mdac.toml doublet --corner tt` in four clones of 29187f8). VBP
+held: the 1.84 MHz term went (a 3.1 MHz term of -0.005 mV was left). VBO held: the 0.64 MHz term
+went. VBPC or VBNC held: no change. Each mode is its diode's gm over the line's capacitance:
+XMpd (0.12 mS) over the 5.4 pF MIM and the tail's and loads' gates on VBP, XMod over the 29 pF
+MIM on VBO. The output step kicks both lines (the output source's Cgd, the cascode sources) and
+they recover over one to three cycles, which also carries errors into the next cycles. Fix: no
+capacitor on VBP, VBPC or VBNC, whose modes then lie above 4 MHz and settle in a phase (both MIM
+groups removed, same runs: only the 23 kHz term left, 0.044 mV at tt); VBO keeps a MOS capacitor
+for its noise (next note but one).
+
+**About 95 pF of compensation and bias MIM around 3 pF of signal (DR26).** In this topology the
+high-frequency loop sees node A loaded by gm21 through Cc1, so fu = gm1 gm22 / (2 pi gm21 Cc2),
+and the doublet cancels when Cc1 = A3 Cc2 r22 / r21. With the branches as copies (gm22/gm21 =
+r21/r22 = 1) this is Cc1 = A3 Ceq, Ceq = gm1 / (2 pi fu): noise and speed fix Ceq near 1.5 to
+2 pF, so Cc1 is set by A3 (17.6 with the landed output stage, hence 46 pF with Cc2 2.9 pF). The
+slow term per unit mismatch of the pair is p2/fc = gm21 / (beta gm1 A2 A3). Steps, each on the
+schematic with `signoff sim signoff/mdac.toml BENCH --corner C --schematic` (doublet figures
+scaled by each level's own step):
+(1) Stage 1 halved (tail 150 uA, Cc2 1.5 pF) and branch 2.1 at half width (r21 = 2 r22, Cc1
+13 pF): the doublet was met everywhere (at most 31 uV), but halving gm21 doubled fu and lowered
+A's pole, so the reset phase margin fell to 46.0 deg at ff_hot and 47.7 deg at ff_cold. Rf swept
+from 1 to 7 um long: 3.3 um was best and still short of 50 deg.
+(2) Branch 2.1 a copy again (reset margin 63.6 and 65.9 deg), output NMOS at 0.13 um (32 um) to
+raise B by 0.1 V for the NMOS stack's headroom at ff_hot: A3 about 15, so the balance needed
+22 pF. NMOS cascodes at L = 2 um raised r2 by 30 % but put a pole near 170 MHz at C21 and C22:
+reset margin 56.8 deg, and the sampled op-amp noise rose from 121 to 190 uV. Back to L = 1 um.
+(3) Output PMOS at minimum length too (72/0.13 um, its diode XMod at the same length): A3 is 7.1
+to 8.7 over the corners and OUT = 0.39 to 0.84 V, flat because both output devices now have
+short-channel output resistance. Cc1 14.7 pF then balanced (worst 34 uV), but the sampled
+op-amp noise was 139 uV: XMod's noise, times the mirror's 36, reached OUT unfiltered once the
+29 pF had gone. A MOS capacitor on VBO (1.1 pF) took it to 129 uV.
+(4) Ceq raised for the noise: tail 215 uA, pair 2 x 135 um, Cc2 1.84 pF, Rf 2.6 um, Cc1 18.5 pF
+(three 64 um units). Doublet at most 23 uV at every corner (five levels), reset margin 63.2 deg
+at ff_hot, sampled op-amp noise 113 uV (the landed core gave 114 uV on the same deck).
+A Ceq of 2.2 pF gave 106 uV but wanted 21.6 pF of Cc1.
+The keeper pair's tail went from 16 to 2 nA, with Ce from 7.4 to 3.8 pF. Its loop crossed near
+the doublet (slow pole at 37 to 39 kHz with 16 nA, where the bare pair is near 20 kHz) and took
+r21 down with it; at 4 nA the pole sat at 20 kHz and the ff_hot tail fell from 43 to 12 uV. The
+smaller Ce keeps the slew (0.5 mV/us) and crossover of a 4 nA pair on 7.4 pF.
+MIM in the op-amp and bias blocks: 95 pF before, 24.1 pF now (Cc1 18.5, Cc2 1.84, Ce 3.8).
 
 **Reset phase margin 47.6 deg at ff_hot once extracted (limit 50).** The kit's cap_cmim model
 leaves out the plates' parasitics to the substrate, which extraction adds: about 0.22 pF on N

@@ -15,32 +15,38 @@ Cascade Zero" (Jin, Seo, Kim and Cho, Electronics, 2023), sections 2 and 3.
 
 | Stage | Devices | Output |
 |---|---|---|
-| 1 | PMOS pair 2 x 200/0.5 um, tail 300 uA, NMOS mirror 36/1 um | A |
-| 2.1, compensation | NMOS driver 14/0.5 um gated by A, NMOS cascode 32/0.5 um at VBNC, PMOS load 72/1 um with a PMOS cascode 72/0.5 um at VBPC | N |
+| 1 | PMOS pair 2 x 135/0.5 um, tail 215 uA, NMOS mirror 24/1 um | A |
+| 2.1, compensation | NMOS driver 14/0.5 um gated by A, NMOS cascode 48/1 um at VBNC, PMOS load 72/1 um with a PMOS cascode 72/0.5 um at VBPC | N |
 | 2.2, gain | The same devices as 2.1 | B |
-| 3 | NMOS common source 40/0.3 um, PMOS source 230/0.5 um on its own line VBO | OUT |
+| 3 | NMOS common source 32/0.13 um, PMOS source 72/0.13 um on its own line VBO | OUT |
 
-Cc1 (six 72 um cap_cmim units, 46 pF) runs from A to N, with its top plate on A. Cc2 (2.9 pF) in
-series with Rf (rppd 1/3.3 um) runs from B to OUT. A slow loop (16 nA error pair, 7.3 pF on E)
-holds N at B against the branches' mismatch. Its current enters at C21, below the cascode, and
-its capacitor returns to a replica diode of the sink, which presets E at power-up.
+Cc1 (three 64 um cap_cmim units, 18.5 pF) runs from A to N, with its top plate on A. Cc2
+(1.84 pF) in series with Rf (rppd 1/2.6 um) runs from B to OUT. A slow loop (2 nA error pair,
+3.8 pF on E) holds N at B against the branches' mismatch. Its current enters at C21, below the
+cascode, and its capacitor returns to a replica diode of the sink, which presets E at power-up.
 
-The bias block makes four lines from diode-connected devices, each held by a MIM capacitor on the
-diode's own node: VBP (stage-1 tail, stage-2 loads, keeper), VBPC (load cascodes), VBO (output
-source, 29 pF) and VBNC (stage-2 cascodes, with a triode foot that sets the drivers' VDS).
+The bias block makes four lines from diode-connected devices: VBP (stage-1 tail, stage-2 loads,
+keeper), VBPC (load cascodes), VBO (output source) and VBNC (stage-2 cascodes, with a triode foot
+that sets the drivers' VDS). Only VBO carries a capacitor, a 1.1 pF MOS capacitor that keeps its
+diode's noise out of the sampling band. The other lines settle within a phase of each step's kick.
 
 ## 2. Hand equations
 
-    fu    = gm1 / (2 pi Cc2)                   Ceq = gm1 / (2 pi fu) = Cc2
-    p1    = 1 / (2 pi r1 Cc1 gm21 r21)         (A, Miller on Cc1 across branch 2.1)
-    z_C1  = 1 / (2 pi r21 Cc1)                 (the cascade zero, left half-plane)
-    p2    = 1 / (2 pi r22 A3 Cc2)              (B, Miller on Cc2 across stage 3)
+At high frequency Cc1 ties A to N, so node A is loaded by gm21 and stage 1's gain there is
+gm1/gm21. With the two stage-2 branches as copies (gm22 = gm21, r22 = r21):
+
+    fu    = gm1 gm22 / (2 pi gm21 Cc2) = gm1 / (2 pi Cc2)
+    Ceq   = gm1 / (2 pi fu) = Cc2                (noise capacitance)
+    fA    = gm21 / (2 pi C_A)                    (A's pole in the sampling loop)
+    z_C1  = 1 / (2 pi r21 Cc1)                   (the cascade zero, left half-plane)
+    p2    = 1 / (2 pi r22 A3 Cc2)                (B, Miller on Cc2 across stage 3)
+    Cc1   = A3 Cc2 r22 / r21 = A3 Ceq            (z_C1 on p2)
     p3    = gm3 / (2 pi CL),  Rf = (1 + CL/Cc2) / gm3
 
-The slow term of the pair z_C1, p2 at 48 ns into a 0.59 V step is about
-0.59 V |Cc2/Cc1 - 1/A3| / (beta gm1 r2), where r2 is the stage-2 output resistance. The PMOS
-cascodes raise r2, gm1 was doubled, and Cc1 and Cc2 are set so that Cc2/Cc1 falls inside the
-range of 1/A3 over the corners and the swing.
+The pair's slow term at 48 ns into a step of |VRES - VSUM| is that step times
+(z_C1 - p2) / (beta fu) = eps / (beta gm1 r22 A3), with eps the pair's relative spacing. Noise
+and speed set Ceq near 1.5 to 2 pF, so Cc1 follows A3. Both output devices are at minimum length,
+so A3 is 7 to 9 over the corners and the swing and Cc1 is 18.5 pF with Ceq = 1.84 pF.
 
 ## 3. Figures
 
