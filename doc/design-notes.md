@@ -163,6 +163,14 @@ replica's level, which the 150 us power-up of the benches could not reach. Fix: 
 at 16 nA (0.6/60 um): in the same sample, rerun by hand, N settles within 2.4 mV of B and the gain
 error falls to 0.057 %. The sign-off run's mismatch rows are on this circuit.
 
+**Gain error 0.159 % in one of six mismatch samples with the 2 nA keeper.** `signoff sim
+signoff/mdac.toml mc --corner ss_cold --samples 6 --schematic` on commit def851a gave 0.016 to
+0.159 % (sample 2), the same failure as the 4 nA keeper's above: E slews at 0.5 mV/us and the
+branches' mismatch moves it well off its preset. A faster keeper would sit on the doublet again.
+Fix: the mismatch bench's gain run holds P1 for 400 us in place of 150 us (a few hundred steps at
+the 1 us cap): sample 2 then gave 0.016 %. At the nominal corners the preset leaves E close and
+the startup bench reads 34 to 91 us, inside the 150 us hold of the other stage benches.
+
 ## Capacitor array, switches and phases
 
 **VIN switches 1093 ohm at ss_cold (budget 1 kohm).** Sized from a single-finger sweep at
