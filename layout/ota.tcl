@@ -52,42 +52,84 @@ foreach line [split $text "\n"] {
 if {$ports eq "" || $resistor eq ""} { error "ota.tcl: no ota subcircuit with its resistor in $netlist" }
 
 # ------------------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------------------
+# Cc1's units stand in one column over the rows, which are centred on x = 0. The trunks run
+# right of that column, A and N nearest, and Cc2 (low) and Ce (high) lie over them. No trunk
+# runs under Cc1, whose bottom plate is the high-impedance node N: Metal4 to Metal5 is about
+# ten times the plate's own capacitance per area.
+array set cap {}
+foreach {name top bottom w l} $caps { set cap($name) [list $top $bottom $w $l] }
+set cc1 [lsort [lsearch -all -inline [array names cap] XCc1*]]
+foreach name [concat $cc1 XCe XCc2] {
+    if {![info exists cap($name)]} { error "ota.tcl: no $name in $netlist" }
+}
+foreach name [array names cap] {
+    if {[lsearch [concat $cc1 XCe XCc2] $name] < 0} { error "ota.tcl: $name has no place" }
+}
+lassign $cap([lindex $cc1 0]) cc1_top cc1_bottom cc1_w cc1_l
+foreach name $cc1 {
+    if {$cap($name) ne $cap([lindex $cc1 0])} { error "ota.tcl: Cc1's units differ ($name)" }
+}
+
+# bottom plate beyond the MIM, and the gap between plates
+set surround 0.6
+set plate_gap 1.0
+set cc1_half [expr {$cc1_w / 2 + $surround}]
+
+# ------------------------------------------------------------------------------------------
 # Rows, bottom to top
 # ------------------------------------------------------------------------------------------
 # A finger is DEVICE+ (source left) or DEVICE- (drain left); d is a dummy. Shared rows abut
 # their fingers on common diffusion and tie a dummy to the strip beside it; island rows give
 # each finger its own diffusion and tie a dummy to the bulk. Buses run over the devices (in)
 # or under the row (below). Island rows face the two branches' drains away from each other.
-#   name     layout   buses  fingers
+# The output stage and Rf sit at the bottom, so that OUT's trunk stays short and B's ends
+# below Ce. The pair draws 16 fingers a side, since 15 have no common centroid.
+#   name     layout    buses  fingers
 set rows {
-    out_n    shared   in     {XM3+ XM3- XM3+ XM3- XM3+ XM3- XM3+ XM3-}
-    casc     island   in     {d XMc21- XMc22+ XMc22- XMc21+ XMc22+ XMc21+ XMc21- XMc22- d}
-    driver   island   in     {d XM21- XM22+ XM22- XM21+ d}
-    mirror   island   in     {d XMm1- XMm2+ XMm2- XMm1+ XMm2+ XMm1+ XMm1- XMm2- d}
-    pair_lo  shared   in     {d XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- d}
-    pair_hi  shared   in     {d XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- d}
-    tail     shared   in     {XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt-}
-    loads    shared   in     {d XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- d}
-    loads_c  island   in     {d XMq21- XMq22+ XMq22- XMq21+ XMq22+ XMq21+ XMq21- XMq22+ XMq22- XMq21+ XMq21- XMq22- XMq21- XMq22+ XMq22- XMq21+ d}
-    k_pair   shared   below  {XMe2- XMe1+}
-    k_load   shared   below  {XMel1- XMel2+}
-    k_tail   shared   below  {XMet+}
-    k_pk     shared   below  {XMpk+}
-    k_x      shared   below  {XMx+}
-    k_xr     shared   below  {XMxr+}
-    k_pr     shared   below  {XMpr+}
-    out_p    shared   in     {XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+}
+    out_p    shared    in     {XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3-}
+    out_n    shared    in     {XM3+ XM3- XM3+ XM3- XM3+ XM3- XM3+ XM3-}
+    rf       resistor  -      {XRf}
+    casc     island    in     {d XMc21- XMc22+ XMc22- XMc21+ XMc22+ XMc21+ XMc21- XMc22- d}
+    driver   island    in     {d XM21- XM22+ XM22- XM21+ d}
+    mirror   island    in     {d XMm1- XMm2+ XMm2- XMm1+ XMm2+ XMm1- d}
+    pair_lo  shared    in     {d XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- d}
+    pair_hi  shared    in     {d XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- d}
+    tail     shared    in     {XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt-}
+    loads    shared    in     {d XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- d}
+    loads_c  island    in     {d XMq21- XMq22+ XMq22- XMq21+ XMq22+ XMq21+ XMq21- XMq22+ XMq22- XMq21+ XMq21- XMq22- XMq21- XMq22+ XMq22- XMq21+ d}
+    k_pair   shared    below  {XMe2- XMe1+}
+    k_load   shared    below  {XMel1- XMel2+}
+    k_tail   shared    below  {XMet+}
+    k_pk     shared    below  {XMpk+}
+    k_x      shared    below  {XMx+}
+    k_xr     shared    below  {XMxr+}
+    k_pr     shared    below  {XMpr+}
 }
 
 # ------------------------------------------------------------------------------------------
-# Trunks: one vertical Metal4 line a net, x in um
+# Trunks: one vertical Metal4 line a net, left to right from Cc1's column
 # ------------------------------------------------------------------------------------------
-set trunk_x {
-    INP  -16.5   INN  -15.0   XR   -13.5   E1   -12.0   SE   -10.5   E    -9.0
-    C21  -7.5    C22  -6.0    D1   -4.5    S    -3.0    A    -1.5    N     0.0
-    VBNC  1.5    R     3.0    B     4.5    VBP   6.0    VBPC  7.5    VBO   9.0
-    OUT  10.5    VSS  12.0    VDD  13.5    P21  15.0    P22  16.5
+set trunk_order {
+    A N B OUT R VBO VBNC C22 C21 D1 S INP INN VBPC P21 P22 VBP VDD VSS XR E E1 SE
 }
+set trunk_p 1.5
+set trunk_x {}
+set x [expr {$cc1_half + 1.2}]
+foreach net $trunk_order {
+    lappend trunk_x $net $x
+    set x [expr {$x + $trunk_p}]
+}
+
+# Cc2 and Ce clear N's Cc1 strap; a row wider than Cc1's column is centred on the core.
+set right_x1 [expr {[dict get $trunk_x N] + 1.5}]
+set right_x2 $right_x1
+foreach name {XCe XCc2} {
+    set right_x2 [expr {max($right_x2, $right_x1 + [lindex $cap($name) 2] + 2 * $surround)}]
+}
+set right_x2 [expr {max($right_x2, $x)}]
+set core_xc [expr {($right_x2 - $cc1_half) / 2}]
 
 # ------------------------------------------------------------------------------------------
 # Drawing helpers
@@ -151,6 +193,7 @@ foreach {name type d g s b w l ng} $devices {
 # Fingers drawn for each device, over all rows
 array set fingers {}
 foreach {row layout buses list} $rows {
+    if {$layout eq "resistor"} continue
     foreach f $list {
         if {$f eq "d"} continue
         set name [string range $f 0 end-1]
@@ -159,6 +202,37 @@ foreach {row layout buses list} $rows {
 }
 foreach name [array names dev] {
     if {![info exists fingers($name)]} { error "ota.tcl: $name is in no row" }
+}
+
+# ------------------------------------------------------------------------------------------
+# Nulling resistor, a row of its own
+# ------------------------------------------------------------------------------------------
+proc draw_resistor {name} {
+    global resistor ytop row_gap bus_p
+    if {[lindex $resistor 0] ne $name} { error "ota.tcl: $name is not the resistor" }
+    lassign $resistor name plus minus bulk w l
+    set cell [magic::gencell_makecell sg13g2::rppd doports 0 w $w l $l bar 0]
+    load $cell
+    lassign [property FIXED_BBOX] gx1 gy1 gx2 gy2
+    load ota
+    set yc [snap [expr {$ytop + $row_gap + $gy2 + $bus_p + 0.6}]]
+    getcell $cell child 0 0 parent 0um ${yc}um
+    identify $name
+    set ytop [expr {$yc + $gy2 + 0.6}]
+    foreach net [list $plus $minus] y [list [expr {$yc + $l / 2 + 0.24}] [expr {$yc - $l / 2 - 0.24}]] {
+        stack 0 $y 2 3
+        rect m3 -0.3 [expr {$y - 0.3}] [expr {[trunk $net] + 0.3}] [expr {$y + 0.3}]
+        stack [trunk $net] $y 3 4
+        reach_trunk $net $y
+    }
+    set rx [expr {-$gx2}]
+    set by [expr {$yc - $gy2 - 0.9}]
+    stack $rx [expr {$yc - $gy2}] 1 2
+    rect m2 [expr {$rx - 0.1}] [expr {$yc - $gy2}] [expr {$rx + 0.1}] $by
+    stack $rx $by 2 3
+    rect m3 [expr {$rx - 0.3}] [expr {$by - 0.3}] [expr {[trunk $bulk] + 0.3}] [expr {$by + 0.3}]
+    stack [trunk $bulk] $by 3 4
+    reach_trunk $bulk $by
 }
 
 # ------------------------------------------------------------------------------------------
@@ -173,6 +247,11 @@ set col_x2  0.0
 foreach {net x} $trunk_x { set col_x1 [expr {min($col_x1, $x)}] ; set col_x2 [expr {max($col_x2, $x)}] }
 
 foreach {row layout buses list} $rows {
+    if {$layout eq "resistor"} {
+        draw_resistor [lindex $list 0]
+        continue
+    }
+
     # finger width, length and kind from the devices of the row
     set w {} ; set l {} ; set kind {}
     foreach f $list {
@@ -205,6 +284,7 @@ foreach {row layout buses list} $rows {
     load ota
     set hx $gx2
     set hy $gy2
+    set xc [expr {$hx > $cc1_half ? [snap $core_xc] : 0.0}]
 
     # strip and finger positions about the cell's centre
     set g2d [expr {$w < 0.3 ? 0.22 : 0.19}]
@@ -212,7 +292,7 @@ foreach {row layout buses list} $rows {
     set dx [expr {$shared ? $l + 2 * $g2d : $fwid + 0.21}]
     set fx {} ; set sx {} ; set snet {}
     for {set i 0} {$i < $nf} {incr i} {
-        lappend fx [expr {($i - ($nf - 1) / 2.0) * $dx}]
+        lappend fx [expr {$xc + ($i - ($nf - 1) / 2.0) * $dx}]
     }
 
     # strip nets
@@ -242,7 +322,7 @@ foreach {row layout buses list} $rows {
     }
     if {$shared} {
         for {set i 0} {$i <= $nf} {incr i} {
-            lappend sx [expr {($i - $nf / 2.0) * $dx}]
+            lappend sx [expr {$xc + ($i - $nf / 2.0) * $dx}]
             set a [expr {$i > 0 ? [lindex $right [expr {$i - 1}]] : [lindex $left 0]}]
             set b [expr {$i < $nf ? [lindex $left $i] : $a}]
             if {$a ne $b} { error "ota.tcl: row $row strip $i joins $a and $b" }
@@ -271,9 +351,9 @@ foreach {row layout buses list} $rows {
     set yc [expr {$ytop + $row_gap + $hy + $below}]
     set ytop [expr {$yc + $hy + $above}]
     set yc [snap $yc]
-    getcell $cell child 0 0 parent 0um ${yc}um
+    getcell $cell child 0 0 parent ${xc}um ${yc}um
     identify $row
-    set col_x1 [expr {min($col_x1, -$hx)}] ; set col_x2 [expr {max($col_x2, $hx)}]
+    set col_x1 [expr {min($col_x1, $xc - $hx)}] ; set col_x2 [expr {max($col_x2, $xc + $hx)}]
 
     # bus heights
     set k 0
@@ -302,9 +382,9 @@ foreach {row layout buses list} $rows {
     }
 
     # bulk: from outside the ring's lower left corner down or up to its bus
-    set rx [expr {-$hx - 0.5}]
+    set rx [expr {$xc - $hx - 0.5}]
     set ry [expr {$yc - $hy}]
-    rect m1 [expr {-$hx}] [expr {$ry - 0.2}] $rx [expr {$ry + 0.2}]
+    rect m1 [expr {$xc - $hx}] [expr {$ry - 0.2}] $rx [expr {$ry + 0.2}]
     stack $rx $ry 1 2
     rect m2 [expr {$rx - 0.1}] $ry [expr {$rx + 0.1}] $bus_y($bulk)
     stack $rx $bus_y($bulk) 2 3
@@ -381,37 +461,10 @@ foreach {row layout buses list} $rows {
 }
 
 # ------------------------------------------------------------------------------------------
-# Nulling resistor, above the rows
+# Capacitors
 # ------------------------------------------------------------------------------------------
-lassign $resistor name plus minus bulk w l
-set cell [magic::gencell_makecell sg13g2::rppd doports 0 w $w l $l bar 0]
-load $cell
-lassign [property FIXED_BBOX] gx1 gy1 gx2 gy2
-load ota
-set yc [snap [expr {$ytop + $row_gap + $gy2 + $bus_p + 0.6}]]
-getcell $cell child 0 0 parent 0um ${yc}um
-identify $name
-set ytop [expr {$yc + $gy2 + 0.6}]
-foreach net [list $plus $minus] y [list [expr {$yc + $l / 2 + 0.24}] [expr {$yc - $l / 2 - 0.24}]] {
-    stack 0 $y 2 3
-    rect m3 -0.3 [expr {$y - 0.3}] [expr {[trunk $net] + 0.3}] [expr {$y + 0.3}]
-    stack [trunk $net] $y 3 4
-    reach_trunk $net $y
-}
-set rx [expr {-$gx2}]
-set by [expr {$yc - $gy2 - 0.9}]
-stack $rx [expr {$yc - $gy2}] 1 2
-rect m2 [expr {$rx - 0.1}] [expr {$yc - $gy2}] [expr {$rx + 0.1}] $by
-stack $rx $by 2 3
-rect m3 [expr {$rx - 0.3}] [expr {$by - 0.3}] [expr {[trunk $bulk] + 0.3}] [expr {$by + 0.3}]
-stack [trunk $bulk] $by 3 4
-reach_trunk $bulk $by
-
-# ------------------------------------------------------------------------------------------
-# Capacitors: Cc1 and Ce right of the rows, Cc2 left of them
-# ------------------------------------------------------------------------------------------
-# Straps reach each plate from its trunk: bottom plates (Metal5) straight through Via4,
-# top plates on TopMetal1 through Via4 and TopVia1.
+# Straps reach each plate from its trunk: bottom plates (Metal5) through Via4, top plates on
+# TopMetal1 through Via4 and TopVia1, out past the bottom plate's edge.
 proc plate {net layer y x_end} {
     set x [trunk $net]
     if {$layer eq "m5"} {
@@ -423,76 +476,70 @@ proc plate {net layer y x_end} {
     reach_trunk $net $y
 }
 
-array set cap {}
-foreach {name top bottom w l} $caps {
-    set cap($name) [list $top $bottom $w $l]
-}
-
-# Grid slots, column and level from the rows outwards. Ce takes the slot beside the rows
-# above Cc1, so that its straps cross no Cc1 plate.
-#   name    column  level
-set slots {
-    XCc1a   0       0
-    XCc1b   0       1
-    XCc1c   1       0
-    XCc1d   1       1
-    XCc1e   1       2
-    XCc1f   2       0
-    XCe     0       2
-}
-set pitch 74.2
-set x0 [expr {$col_x2 + 5 + 0.6 + ($pitch - 2.2) / 2}]
-set y0 [expr {0.6 + ($pitch - 2.2) / 2}]
-array set slot {}
-foreach {name column level} $slots { set slot($column,$level) $name }
-foreach name [array names cap] {
-    if {$name ne "XCc2" && [lsearch -exact $slots $name] < 0} { error "ota.tcl: $name has no place" }
-}
-
-foreach {name column level} $slots {
+proc place_cap {name cx cy} {
+    global cap
     lassign $cap($name) top bottom w l
-    if {$w > $pitch - 2.2 || $l > $pitch - 2.2} { error "ota.tcl: $name is larger than its slot" }
-    set cx [snap [expr {$x0 + $column * $pitch}]]
-    set cy [snap [expr {$y0 + $level * $pitch}]]
     set cell [magic::gencell_makecell sg13g2::cap_cmim doports 0 w $w l $l wmax 0 lmax 0]
-    getcell $cell child 0 0 parent ${cx}um ${cy}um
+    getcell $cell child 0 0 parent [snap $cx]um [snap $cy]um
     identify $name
-    set below [expr {$level > 0 ? "$column,[expr {$level - 1}]" : ""}]
-    set left [expr {$column > 0 ? "[expr {$column - 1}],$level" : ""}]
-    foreach next [list $below $left] side {below left} {
-        if {$next eq "" || ![info exists slot($next)]} continue
-        if {[lrange $cap($slot($next)) 0 1] ne [list $top $bottom]} continue
-        foreach layer {m5 m6} {
-            if {$side eq "below"} {
-                rect $layer [expr {$cx - 5}] [expr {$cy - $pitch}] [expr {$cx + 5}] $cy
-            } else {
-                rect $layer [expr {$cx - $pitch}] [expr {$cy - 5}] $cx [expr {$cy + 5}]
-            }
-        }
-    }
-    if {$name eq "XCe"} {
-        plate $top m6 [expr {$cy + $l / 4}] $cx
-        plate $bottom m5 [expr {$cy - $l / 4}] [expr {$cx - $w / 2}]
-    }
 }
 
-# Cc1 reached at the middle of net A, so that A's trunk stays short
-set ya [lsort -real $reach(A)]
-set ya [snap [expr {([lindex $ya 0] + [lindex $ya end]) / 2}]]
-if {$ya > $y0 + $pitch * 1.5} { error "ota.tcl: net A meets no Cc1 unit at $ya um" }
-lassign $cap(XCc1a) top bottom w l
-plate $top m6 $ya $x0
-plate $bottom m5 [expr {$ya - 6}] [expr {$x0 - $w / 2}]
+set core_y1 0.6
+set core_y2 [expr {max($ytop, $core_y1 + [llength $cc1] * ($cc1_l + 2 * $surround + $plate_gap) - $plate_gap)}]
 
-# Cc2, left of the rows
-lassign $cap(XCc2) top bottom w l
-set cx [snap [expr {$col_x1 - 5 - 0.6 - $w / 2}]]
-set cy [snap [expr {0.6 + $l / 2}]]
-set cell [magic::gencell_makecell sg13g2::cap_cmim doports 0 w $w l $l wmax 0 lmax 0]
-getcell $cell child 0 0 parent ${cx}um ${cy}um
-identify XCc2
-plate $top m6 [expr {$cy + $l / 4}] $cx
-plate $bottom m5 [expr {$cy - $l / 4}] [expr {$cx + $w / 2}]
+# Cc1: one column over the rows, plates joined unit to unit on both layers
+set pitch [expr {$cc1_l + 2 * $surround + $plate_gap}]
+set k 0
+foreach name $cc1 {
+    set cy [expr {$core_y1 + $cc1_l / 2 + $surround + $k * $pitch}]
+    place_cap $name 0 $cy
+    lappend cc1_y $cy
+    if {$k > 0} {
+        foreach layer {m5 m6} { rect $layer -5 [expr {$cy - $pitch}] 5 $cy }
+    }
+    incr k
+}
+
+# Cc1 reached at the middle of net A, inside a unit, so that A's trunk stays short
+set ya [lsort -real $reach(A)]
+set ya [expr {([lindex $ya 0] + [lindex $ya end]) / 2}]
+set inside [expr {$cc1_l / 2 - 8}]
+set best {}
+foreach cy $cc1_y {
+    set y [expr {min(max($ya, $cy - $inside), $cy + $inside)}]
+    if {$best eq "" || abs($y - $ya) < abs($best - $ya)} { set best $y }
+}
+set ya [snap $best]
+plate $cc1_top m6 $ya 0
+plate $cc1_bottom m5 [expr {$ya - 6}] [expr {$cc1_w / 2}]
+
+# Cc2 low and Ce high over the trunks. Each bottom plate takes Via4 from its trunk beneath;
+# each top plate reaches its trunk past the bottom plate's near edge.
+set island [expr {$surround + 0.6 + 0.41 + 0.2}]
+foreach name {XCc2 XCe} {
+    lassign $cap($name) top bottom w l
+    set half [expr {$l / 2 + $surround}]
+    set cx [expr {$right_x1 + $w / 2 + $surround}]
+    if {$name eq "XCc2"} {
+        set cy [expr {$core_y1 + $half}]
+        set edge [expr {$cy + $l / 2}]
+        set yt [expr {$edge + $island}]
+    } else {
+        set cy [expr {$core_y2 - $half}]
+        set edge [expr {$cy - $l / 2}]
+        set yt [expr {$edge - $island}]
+    }
+    foreach net [list $top $bottom] span [list [expr {$w / 2 - 1}] [expr {$w / 2 + $surround - 0.5}]] {
+        if {abs([trunk $net] - $cx) > $span} { error "ota.tcl: trunk $net is not under $name" }
+    }
+    place_cap $name $cx $cy
+    stack [trunk $bottom] $cy 4 5
+    reach_trunk $bottom $cy
+    set xt [trunk $top]
+    stack $xt $yt 4 6
+    rect m6 [expr {$xt - 0.85}] $yt [expr {$xt + 0.85}] [expr {($yt + $cy) / 2}]
+    reach_trunk $top $yt
+}
 
 # ------------------------------------------------------------------------------------------
 # Trunks and port labels
