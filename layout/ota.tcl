@@ -54,10 +54,11 @@ if {$ports eq "" || $resistor eq ""} { error "ota.tcl: no ota subcircuit with it
 # ------------------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------------------
-# Cc1's units stand in one column over the rows, which are centred on x = 0. The trunks run
-# right of that column, A and N nearest, and Cc2 (low) and Ce (high) lie over them. No trunk
-# runs under Cc1, whose bottom plate is the high-impedance node N: Metal4 to Metal5 is about
-# ten times the plate's own capacitance per area.
+# The rows are centred on x = 0 under their trunks, with Cc2 over the bottom rows and Ce over
+# the top ones. Cc1's units stand in one column left of them, A and N's trunks nearest, over
+# bare substrate: N, Cc1's bottom plate, reaches A through Cc1 at the reset phase's crossover,
+# and any wiring under that plate adds to N several times the plate's own capacitance per area.
+# The keeper's long tail source is the top row, over Cc1's column.
 array set cap {}
 foreach {name top bottom w l} $caps { set cap($name) [list $top $bottom $w $l] }
 set cc1 [lsort [lsearch -all -inline [array names cap] XCc1*]]
@@ -101,35 +102,33 @@ set rows {
     loads_c  island    in     {d XMq21- XMq22+ XMq22- XMq21+ XMq22+ XMq21+ XMq21- XMq22+ XMq22- XMq21+ XMq21- XMq22- XMq21- XMq22+ XMq22- XMq21+ d}
     k_pair   shared    below  {XMe2- XMe1+}
     k_load   shared    below  {XMel1- XMel2+}
-    k_tail   shared    below  {XMet+}
     k_pk     shared    below  {XMpk+}
     k_x      shared    below  {XMx+}
     k_xr     shared    below  {XMxr+}
     k_pr     shared    below  {XMpr+}
+    k_tail   shared    below  {XMet+}
 }
 
 # ------------------------------------------------------------------------------------------
-# Trunks: one vertical Metal4 line a net, left to right from Cc1's column
+# Trunks: one vertical Metal4 line a net, left to right, A and N nearest Cc1
 # ------------------------------------------------------------------------------------------
 set trunk_order {
-    A N B OUT R VBO VBNC C22 C21 D1 S INP INN VBPC P21 P22 VBP VDD VSS XR E E1 SE
+    A N D1 S INP INN C21 C22 VBNC B R OUT VBO VBPC P21 P22 VBP VSS VDD XR E E1 SE
 }
 set trunk_p 1.5
 set trunk_x {}
-set x [expr {$cc1_half + 1.2}]
+set x [expr {-($trunk_p * ([llength $trunk_order] - 1)) / 2}]
 foreach net $trunk_order {
     lappend trunk_x $net $x
     set x [expr {$x + $trunk_p}]
 }
 
-# Cc2 and Ce clear N's Cc1 strap; a row wider than Cc1's column is centred on the core.
-set right_x1 [expr {[dict get $trunk_x N] + 1.5}]
-set right_x2 $right_x1
+# Cc2 and Ce centred over the rows. A row wider than the rows' column ends at its right edge
+# and reaches over Cc1's column.
+set right_half 0.0
 foreach name {XCe XCc2} {
-    set right_x2 [expr {max($right_x2, $right_x1 + [lindex $cap($name) 2] + 2 * $surround)}]
+    set right_half [expr {max($right_half, [lindex $cap($name) 2] / 2 + $surround)}]
 }
-set right_x2 [expr {max($right_x2, $x)}]
-set core_xc [expr {($right_x2 - $cc1_half) / 2}]
 
 # ------------------------------------------------------------------------------------------
 # Drawing helpers
@@ -221,7 +220,8 @@ proc draw_resistor {name} {
     set ytop [expr {$yc + $gy2 + 0.6}]
     foreach net [list $plus $minus] y [list [expr {$yc + $l / 2 + 0.24}] [expr {$yc - $l / 2 - 0.24}]] {
         stack 0 $y 2 3
-        rect m3 -0.3 [expr {$y - 0.3}] [expr {[trunk $net] + 0.3}] [expr {$y + 0.3}]
+        set xt [trunk $net]
+        rect m3 [expr {min(0, $xt) - 0.3}] [expr {$y - 0.3}] [expr {max(0, $xt) + 0.3}] [expr {$y + 0.3}]
         stack [trunk $net] $y 3 4
         reach_trunk $net $y
     }
@@ -244,6 +244,7 @@ set bus_p   1.2
 set ytop    0.0
 set col_x1  0.0
 set col_x2  0.0
+set wide_rows {}
 foreach {net x} $trunk_x { set col_x1 [expr {min($col_x1, $x)}] ; set col_x2 [expr {max($col_x2, $x)}] }
 
 foreach {row layout buses list} $rows {
@@ -284,7 +285,8 @@ foreach {row layout buses list} $rows {
     load ota
     set hx $gx2
     set hy $gy2
-    set xc [expr {$hx > $cc1_half ? [snap $core_xc] : 0.0}]
+    set wide [expr {$hx > $right_half}]
+    set xc [expr {$wide ? [snap [expr {$right_half - $hx}]] : 0.0}]
 
     # strip and finger positions about the cell's centre
     set g2d [expr {$w < 0.3 ? 0.22 : 0.19}]
@@ -353,7 +355,11 @@ foreach {row layout buses list} $rows {
     set yc [snap $yc]
     getcell $cell child 0 0 parent ${xc}um ${yc}um
     identify $row
-    set col_x1 [expr {min($col_x1, $xc - $hx)}] ; set col_x2 [expr {max($col_x2, $xc + $hx)}]
+    if {$wide} {
+        lappend wide_rows $row [expr {$yc - $hy - $nb * $bus_p - 0.6}]
+    } else {
+        set col_x1 [expr {min($col_x1, $xc - $hx - 1.0)}] ; set col_x2 [expr {max($col_x2, $xc + $hx)}]
+    }
 
     # bus heights
     set k 0
@@ -485,19 +491,24 @@ proc place_cap {name cx cy} {
 }
 
 set core_y1 0.6
-set core_y2 [expr {max($ytop, $core_y1 + [llength $cc1] * ($cc1_l + 2 * $surround + $plate_gap) - $plate_gap)}]
-
-# Cc1: one column over the rows, plates joined unit to unit on both layers
 set pitch [expr {$cc1_l + 2 * $surround + $plate_gap}]
+set core_y2 [expr {max($ytop, $core_y1 + [llength $cc1] * $pitch - $plate_gap)}]
+
+# Cc1: one column left of the rows and clear of Ce, plates joined unit to unit on both layers
+set cc1_x [expr {min($col_x1, -$right_half) - $plate_gap - $cc1_half}]
 set k 0
 foreach name $cc1 {
     set cy [expr {$core_y1 + $cc1_l / 2 + $surround + $k * $pitch}]
-    place_cap $name 0 $cy
+    place_cap $name $cc1_x $cy
     lappend cc1_y $cy
     if {$k > 0} {
-        foreach layer {m5 m6} { rect $layer -5 [expr {$cy - $pitch}] 5 $cy }
+        foreach layer {m5 m6} { rect $layer [expr {$cc1_x - 5}] [expr {$cy - $pitch}] [expr {$cc1_x + 5}] $cy }
     }
     incr k
+}
+set cc1_y2 [expr {$cy + $cc1_half}]
+foreach {row y} $wide_rows {
+    if {$y < $cc1_y2} { error "ota.tcl: row $row runs under Cc1 ($y um)" }
 }
 
 # Cc1 reached at the middle of net A, inside a unit, so that A's trunk stays short
@@ -510,16 +521,15 @@ foreach cy $cc1_y {
     if {$best eq "" || abs($y - $ya) < abs($best - $ya)} { set best $y }
 }
 set ya [snap $best]
-plate $cc1_top m6 $ya 0
-plate $cc1_bottom m5 [expr {$ya - 6}] [expr {$cc1_w / 2}]
+plate $cc1_top m6 $ya $cc1_x
+plate $cc1_bottom m5 [expr {$ya - 6}] [expr {$cc1_x + $cc1_w / 2}]
 
-# Cc2 low and Ce high over the trunks. Each bottom plate takes Via4 from its trunk beneath;
-# each top plate reaches its trunk past the bottom plate's near edge.
+# Cc2 low and Ce high over the rows. Each bottom plate takes Via4 from its trunk beneath; each
+# top plate reaches its trunk past the bottom plate's near edge.
 set island [expr {$surround + 0.6 + 0.41 + 0.2}]
 foreach name {XCc2 XCe} {
     lassign $cap($name) top bottom w l
     set half [expr {$l / 2 + $surround}]
-    set cx [expr {$right_x1 + $w / 2 + $surround}]
     if {$name eq "XCc2"} {
         set cy [expr {$core_y1 + $half}]
         set edge [expr {$cy + $l / 2}]
@@ -530,9 +540,9 @@ foreach name {XCc2 XCe} {
         set yt [expr {$edge - $island}]
     }
     foreach net [list $top $bottom] span [list [expr {$w / 2 - 1}] [expr {$w / 2 + $surround - 0.5}]] {
-        if {abs([trunk $net] - $cx) > $span} { error "ota.tcl: trunk $net is not under $name" }
+        if {abs([trunk $net]) > $span} { error "ota.tcl: trunk $net is not under $name" }
     }
-    place_cap $name $cx $cy
+    place_cap $name 0 $cy
     stack [trunk $bottom] $cy 4 5
     reach_trunk $bottom $cy
     set xt [trunk $top]
