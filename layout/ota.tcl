@@ -54,8 +54,8 @@ if {$ports eq "" || $resistor eq ""} { error "ota.tcl: no ota subcircuit with it
 # ------------------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------------------
-# The rows are centred on x = 0 under their trunks, with Cc2 over the bottom rows and Ce over
-# the top ones. Cc1's units stand in one column left of them, A and N's trunks nearest, over
+# The rows are centred on x = 0 under their trunks, with Ce over the keeper at the top and
+# Cc2 over the output stage below it. Cc1's units stand in one column left of them, A and N's trunks nearest, over
 # bare substrate: N, Cc1's bottom plate, reaches A through Cc1 at the reset phase's crossover,
 # and any wiring under that plate adds to N several times the plate's own capacitance per area.
 # The keeper's long tail source is the top row, over Cc1's column.
@@ -85,22 +85,23 @@ set cc1_half [expr {$cc1_w / 2 + $surround}]
 # their fingers on common diffusion and tie a dummy to the strip beside it; island rows give
 # each finger its own diffusion and tie a dummy to the bulk. Buses run over the devices (in)
 # or under the row (below). Island rows face the two branches' drains away from each other.
-# The output stage and Rf sit at the bottom, so that OUT's trunk stays short and B's ends
-# below Ce. The pair draws 16 fingers a side, since 15 have no common centroid.
+# Rows that share a net stand side by side, so that A, N and B's trunks stay short; the
+# keeper's pair sits between the cascodes, whose drains drive its gates. The pair draws 16
+# fingers a side, since 15 have no common centroid.
 #   name     layout    buses  fingers
 set rows {
-    out_p    shared    in     {XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3-}
-    out_n    shared    in     {XM3+ XM3- XM3+ XM3- XM3+ XM3- XM3+ XM3-}
-    rf       resistor  -      {XRf}
-    casc     island    in     {d XMc21- XMc22+ XMc22- XMc21+ XMc22+ XMc21+ XMc21- XMc22- d}
-    driver   island    in     {d XM21- XM22+ XM22- XM21+ d}
-    mirror   island    in     {d XMm1- XMm2+ XMm2- XMm1+ XMm2+ XMm1- d}
+    tail     shared    in     {XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt-}
     pair_lo  shared    in     {d XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- d}
     pair_hi  shared    in     {d XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- XM2+ XM2- XM1+ XM1- XM1+ XM1- XM2+ XM2- d}
-    tail     shared    in     {XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt- XMt+ XMt-}
-    loads    shared    in     {d XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- d}
-    loads_c  island    in     {d XMq21- XMq22+ XMq22- XMq21+ XMq22+ XMq21+ XMq21- XMq22+ XMq22- XMq21+ XMq21- XMq22- XMq21- XMq22+ XMq22- XMq21+ d}
+    mirror   island    in     {d XMm1- XMm2+ XMm2- XMm1+ XMm2+ XMm1- d}
+    driver   island    in     {d XM21- XM22+ XM22- XM21+ d}
+    casc     island    in     {d XMc21- XMc22+ XMc22- XMc21+ XMc22+ XMc21+ XMc21- XMc22- d}
     k_pair   shared    below  {XMe2- XMe1+}
+    loads_c  island    in     {d XMq21- XMq22+ XMq22- XMq21+ XMq22+ XMq21+ XMq21- XMq22+ XMq22- XMq21+ XMq21- XMq22- XMq21- XMq22+ XMq22- XMq21+ d}
+    loads    shared    in     {d XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- XMp21+ XMp21- XMp22+ XMp22- XMp22+ XMp22- XMp21+ XMp21- d}
+    out_n    shared    in     {XM3+ XM3- XM3+ XM3- XM3+ XM3- XM3+ XM3-}
+    rf       resistor  -      {XRf}
+    out_p    shared    in     {XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3-}
     k_load   shared    below  {XMel1- XMel2+}
     k_pk     shared    below  {XMpk+}
     k_x      shared    below  {XMx+}
@@ -112,13 +113,21 @@ set rows {
 # ------------------------------------------------------------------------------------------
 # Trunks: one vertical Metal4 line a net, left to right, A and N nearest Cc1
 # ------------------------------------------------------------------------------------------
+# The keeper's nets and VBP run right of Cc2, whose bottom plate is OUT, so that the output's
+# steps do not kick them.
 set trunk_order {
-    A N D1 S INP INN C21 C22 VBNC B R OUT VBO VBPC P21 P22 VBP VSS VDD XR E E1 SE
+    A N D1 S C21 C22 VBNC B R OUT VBO VBPC P21 P22 VSS VDD INP INN
 }
+set trunk_beside {VBP XR E E1 SE}
 set trunk_p 1.5
 set trunk_x {}
 set x [expr {-($trunk_p * ([llength $trunk_order] - 1)) / 2}]
 foreach net $trunk_order {
+    lappend trunk_x $net $x
+    set x [expr {$x + $trunk_p}]
+}
+set x [expr {[lindex $cap(XCc2) 2] / 2 + $surround + 0.9}]
+foreach net $trunk_beside {
     lappend trunk_x $net $x
     set x [expr {$x + $trunk_p}]
 }
@@ -511,34 +520,39 @@ foreach {row y} $wide_rows {
     if {$y < $cc1_y2} { error "ota.tcl: row $row runs under Cc1 ($y um)" }
 }
 
-# Cc1 reached at the middle of net A, inside a unit, so that A's trunk stays short
-set ya [lsort -real $reach(A)]
-set ya [expr {([lindex $ya 0] + [lindex $ya end]) / 2}]
-set inside [expr {$cc1_l / 2 - 8}]
-set best {}
-foreach cy $cc1_y {
-    set y [expr {min(max($ya, $cy - $inside), $cy + $inside)}]
-    if {$best eq "" || abs($y - $ya) < abs($best - $ya)} { set best $y }
-}
-set ya [snap $best]
-plate $cc1_top m6 $ya $cc1_x
-plate $cc1_bottom m5 [expr {$ya - 6}] [expr {$cc1_x + $cc1_w / 2}]
-
-# Cc2 low and Ce high over the rows. Each bottom plate takes Via4 from its trunk beneath; each
-# top plate reaches its trunk past the bottom plate's near edge.
-set island [expr {$surround + 0.6 + 0.41 + 0.2}]
-foreach name {XCc2 XCe} {
-    lassign $cap($name) top bottom w l
-    set half [expr {$l / 2 + $surround}]
-    if {$name eq "XCc2"} {
-        set cy [expr {$core_y1 + $half}]
-        set edge [expr {$cy + $l / 2}]
-        set yt [expr {$edge + $island}]
-    } else {
-        set cy [expr {$core_y2 - $half}]
-        set edge [expr {$cy - $l / 2}]
-        set yt [expr {$edge - $island}]
+# Cc1 reached at the middle of nets A and N, inside a unit, so that their trunks stay short
+proc cc1_reach {net avoid} {
+    global reach cc1_y cc1_l
+    set ys [lsort -real $reach($net)]
+    set want [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]
+    set inside [expr {$cc1_l / 2 - 8}]
+    set tries [list $want]
+    if {$avoid ne ""} { lappend tries [expr {$avoid - 4}] [expr {$avoid + 4}] }
+    set best {}
+    foreach cy $cc1_y {
+        foreach y $tries {
+            set y [expr {min(max($y, $cy - $inside), $cy + $inside)}]
+            if {$avoid ne "" && abs($y - $avoid) < 4} continue
+            if {$best eq "" || abs($y - $want) < abs($best - $want)} { set best $y }
+        }
     }
+    return [snap $best]
+}
+set ya [cc1_reach A ""]
+set yn [cc1_reach N $ya]
+plate $cc1_top m6 $ya $cc1_x
+plate $cc1_bottom m5 $yn [expr {$cc1_x + $cc1_w / 2}]
+
+# Ce at the top and Cc2 below it, over the rows. Each bottom plate takes Via4 from its trunk
+# beneath; each top plate reaches its trunk below the bottom plate's lower edge.
+set island [expr {$surround + 0.6 + 0.41 + 0.2}]
+set cap_gap 4.0
+set y2 $core_y2
+foreach name {XCe XCc2} {
+    lassign $cap($name) top bottom w l
+    set cy [expr {$y2 - $l / 2 - $surround}]
+    set yt [expr {$cy - $l / 2 - $island}]
+    set y2 [expr {$cy - $l / 2 - $surround - $cap_gap}]
     foreach net [list $top $bottom] span [list [expr {$w / 2 - 1}] [expr {$w / 2 + $surround - 0.5}]] {
         if {abs([trunk $net]) > $span} { error "ota.tcl: trunk $net is not under $name" }
     }
