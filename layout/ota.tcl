@@ -54,11 +54,11 @@ if {$ports eq "" || $resistor eq ""} { error "ota.tcl: no ota subcircuit with it
 # ------------------------------------------------------------------------------------------
 # Floor plan
 # ------------------------------------------------------------------------------------------
-# The rows are centred on x = 0 under their trunks, with Ce over the keeper at the top and
-# Cc2 over the output stage below it. Cc1's units stand in one column left of them, A and N's trunks nearest, over
-# bare substrate: N, Cc1's bottom plate, reaches A through Cc1 at the reset phase's crossover,
-# and any wiring under that plate adds to N several times the plate's own capacitance per area.
-# The keeper's long tail source is the top row, over Cc1's column.
+# The rows are centred on x = 0 under their trunks, with Ce over the keeper at the top and Cc2
+# over the output stage below it. Cc1's units stand in one column left of the rows, over bare
+# substrate, with A and N's trunks nearest. At the reset phase's crossover Cc1 joins N to A, and
+# wiring under Cc1's bottom plate (N) would add several times the plate's own capacitance.
+# The keeper's long tail source is the top row and reaches over Cc1's column.
 array set cap {}
 foreach {name top bottom w l} $caps { set cap($name) [list $top $bottom $w $l] }
 set cc1 [lsort [lsearch -all -inline [array names cap] XCc1*]]
