@@ -77,6 +77,9 @@ foreach name $cc1 {
 set surround 0.6
 set plate_gap 1.0
 set cc1_half [expr {$cc1_w / 2 + $surround}]
+set pitch    [expr {$cc1_l + 2 * $surround + $plate_gap}]
+set core_y1  0.6
+set cc1_y2   [expr {$core_y1 + [llength $cc1] * $pitch - $plate_gap}]
 
 # ------------------------------------------------------------------------------------------
 # Rows, bottom to top
@@ -118,7 +121,7 @@ set rows {
 set trunk_order {
     A N D1 S C21 C22 VBNC B R OUT VBO VBPC P21 P22 VSS VDD INP INN
 }
-set trunk_beside {VBP XR E E1 SE}
+set trunk_beside {VBP E XR E1 SE}
 set trunk_p 1.5
 set trunk_x {}
 set x [expr {-($trunk_p * ([llength $trunk_order] - 1)) / 2}]
@@ -132,8 +135,8 @@ foreach net $trunk_beside {
     set x [expr {$x + $trunk_p}]
 }
 
-# Cc2 and Ce centred over the rows. A row wider than the rows' column ends at its right edge
-# and reaches over Cc1's column.
+# Cc2 and Ce centred over the rows. A row wider than the rows' column ends at its right edge,
+# above Cc1's column, and reaches over it.
 set right_half 0.0
 foreach name {XCe XCc2} {
     set right_half [expr {max($right_half, [lindex $cap($name) 2] / 2 + $surround)}]
@@ -253,7 +256,6 @@ set bus_p   1.2
 set ytop    0.0
 set col_x1  0.0
 set col_x2  0.0
-set wide_rows {}
 foreach {net x} $trunk_x { set col_x1 [expr {min($col_x1, $x)}] ; set col_x2 [expr {max($col_x2, $x)}] }
 
 foreach {row layout buses list} $rows {
@@ -359,14 +361,13 @@ foreach {row layout buses list} $rows {
     # vertical extent and placement
     set below [expr {$buses eq "below" ? $nb * $bus_p + 0.6 : 0.6}]
     set above [expr {0.6 + [llength $gnets] * $bus_p}]
+    if {$wide} { set ytop [expr {max($ytop, $cc1_y2)}] }
     set yc [expr {$ytop + $row_gap + $hy + $below}]
     set ytop [expr {$yc + $hy + $above}]
     set yc [snap $yc]
     getcell $cell child 0 0 parent ${xc}um ${yc}um
     identify $row
-    if {$wide} {
-        lappend wide_rows $row [expr {$yc - $hy - $nb * $bus_p - 0.6}]
-    } else {
+    if {!$wide} {
         set col_x1 [expr {min($col_x1, $xc - $hx - 1.0)}] ; set col_x2 [expr {max($col_x2, $xc + $hx)}]
     }
 
@@ -499,9 +500,7 @@ proc place_cap {name cx cy} {
     identify $name
 }
 
-set core_y1 0.6
-set pitch [expr {$cc1_l + 2 * $surround + $plate_gap}]
-set core_y2 [expr {max($ytop, $core_y1 + [llength $cc1] * $pitch - $plate_gap)}]
+set core_y2 [expr {max($ytop, $cc1_y2)}]
 
 # Cc1: one column left of the rows and clear of Ce, plates joined unit to unit on both layers
 set cc1_x [expr {min($col_x1, -$right_half) - $plate_gap - $cc1_half}]
@@ -514,10 +513,6 @@ foreach name $cc1 {
         foreach layer {m5 m6} { rect $layer [expr {$cc1_x - 5}] [expr {$cy - $pitch}] [expr {$cc1_x + 5}] $cy }
     }
     incr k
-}
-set cc1_y2 [expr {$cy + $cc1_half}]
-foreach {row y} $wide_rows {
-    if {$y < $cc1_y2} { error "ota.tcl: row $row runs under Cc1 ($y um)" }
 }
 
 # Cc1 reached at the middle of nets A and N, inside a unit, so that their trunks stay short
