@@ -141,9 +141,10 @@ E1, SE and VBP ran under Cc2's bottom plate, which is OUT: 3.4 to 4.8 fF from OU
 into E that Ce holds. Fix (ad14e01): those trunks run beside Cc2, under Ce alone, whose bottom
 plate is the replica diode's node XR.
 
-The table below gives the core at commit ad14e01. Sign-off is `signoff run signoff/ota.toml`
-(SIGNOFF PASS: no DRC violation in the kit's deck, 30 devices and 9 ports matched, the plate-swap
-fault caught by LVS). The margins come from `signoff sim signoff/mdac.toml p1_loop --corner C`,
+The table below gives the core at commit f5afdab, whose figures are those of ad14e01. Sign-off is
+`signoff run signoff/ota.toml` (SIGNOFF PASS: no DRC violation in the kit's deck with rows and
+Metal1 to Metal4 wiring under Ce and Cc2, 30 devices and 9 ports matched, the plate-swap fault
+caught by LVS). The margins come from `signoff sim signoff/mdac.toml p1_loop --corner C`,
 extracted, and from the same command with `--schematic`.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
