@@ -118,28 +118,29 @@ error falls to 0.057 %. The sign-off run's mismatch rows are on this circuit.
 
 ## Op-amp core layout
 
-**The layout script could not draw the right-sized core.** Its finger lists and its grid of six
-Cc1 slots belonged to the earlier netlist, and `make layout` stopped on the missing units. Fix: new
-finger lists, and a floor plan that follows the capacitors' sizes in `cells/ota.sp`. The pair
-draws 16 fingers of 8.44 um a side (135.04 um, inside LVS's 1 %), because 15 fingers a side have
-no common centroid in two rows; every other device draws its own ng. The keeper's tail source
+**The layout script could not draw the right-sized core.** Its finger lists and its grid of six Cc1
+slots belonged to the earlier netlist, and `make layout` stopped on the missing units. Fix: new
+finger lists, and a floor plan that follows the capacitors' sizes in `cells/ota.sp`. The pair draws
+16 fingers of 8.44 um a side (135.04 um, inside LVS's 1 %), because 15 fingers a side have no
+common centroid in two rows; every other device draws its own ng. The keeper's tail source
 (0.15/120 um) is one 122 um row, drawn on top where it reaches over Cc1's column.
 
 **Reset phase margin 47.8 deg at ff_hot with the rows under Cc1 (limit 50).** The first floor plan
-(commit 419d31b) put the rows under Cc1's three units: 25,877 um2, but 286 fF of wiring on N,
-112 fF of it to VSS and 175 fF to other nets, most of them in the rows beneath. At the reset phase's crossover, near 100 MHz, Cc1 joins N
-to A, so N's capacitance loads A's pole as much as A's own does. `signoff sim signoff/mdac.toml
-p1_loop --corner ff_hot` gave 47.8 deg on the extracted core against 63.3 deg on the schematic.
-With N's extracted capacitors deleted from the netlist it gave 61.3 deg, and with A's deleted
-51.2 deg (a diagnostic outside CI, through a development configuration whose `extracted` names
-the edited netlist). Fix (617d91a): Cc1's column over bare substrate beside the rows, with Ce and
-Cc2 over the rows instead, which left N at 185 fF and gave 53.6 deg. Then (ad14e01) the rows that
-share A, N and B were placed side by side: N 174 fF, A 82 fF, B 54 fF, and 54.0 deg.
+(commit 419d31b) put the rows under Cc1's three units: 25,877 um2, but 286 fF of wiring on N, 112
+fF of it to VSS and 175 fF to other nets, most of them in the rows beneath. At the reset phase's
+crossover, near 100 MHz, Cc1 joins N to A, so N's capacitance loads A's pole as much as A's own
+does. `signoff sim signoff/mdac.toml p1_loop --corner ff_hot` gave 47.8 deg on the extracted core
+against 63.3 deg on the schematic. With N's extracted capacitors deleted from the netlist it gave
+61.3 deg, and with A's deleted 51.2 deg (a diagnostic outside CI, through a development
+configuration whose `extracted` names the edited netlist). Fix (617d91a): Cc1's column over bare
+substrate beside the rows, with Ce and Cc2 over the rows instead, which left N at 185 fF and gave
+53.6 deg. Then (ad14e01) the rows that share A, N and B were placed side by side: N 174 fF, A 82
+fF, B 54 fF, and 54.0 deg.
 
 **The output's steps reached the keeper's nets.** With Cc2 over the output stage, the trunks of E,
-E1, SE and VBP ran under Cc2's bottom plate, which is OUT: 3.4 to 4.8 fF from OUT to each, a kick
-into E that Ce holds. Fix (ad14e01): those trunks run beside Cc2, under Ce alone, whose bottom
-plate is the replica diode's node XR.
+E1, SE and VBP ran under Cc2's bottom plate, which is OUT: 3.4 to 4.8 fF from OUT to each, so every
+output step kicked the keeper's integrating node E. Fix (ad14e01): those trunks run beside Cc2,
+under Ce alone, whose bottom plate is the replica diode's node XR.
 
 The table below gives the core at commit f5afdab, whose figures are those of ad14e01. Sign-off is
 `signoff run signoff/ota.toml` (SIGNOFF PASS: no DRC violation in the kit's deck with rows and
@@ -154,10 +155,10 @@ extracted, and from the same command with `--schematic`.
 | p1_loop.p1_pm_deg, schematic | 69.2 | 76.5 | 67.2 | 67.4 | 63.3 |
 
 The area (ota.area_um2) is 25,877 um2 against the goal of 30,000 um2, and the wiring
-(ota.wiring_fF) 934 fF. At the crossing ff, 85 C, 1.08 V (`--at vdd=1.08`) the extracted margin
-is 49.8 deg against 58.3 deg on the schematic. By the same diagnostic, N's capacitance to VSS
-(115 fF, almost all of it Cc1's bottom plate over the substrate) costs 4.3 deg there, N's other
-wiring 2.2 deg, and A's wiring to VSS and S 2.0 deg.
+(ota.wiring_fF) 934 fF. At the crossing ff, 85 C, 1.08 V (`--at vdd=1.08`) the extracted margin is
+49.8 deg against 58.3 deg on the schematic. By the same diagnostic, N's capacitance to VSS (115 fF,
+almost all of it Cc1's bottom plate over the substrate) costs 4.3 deg there, N's other wiring 2.2
+deg, and A's wiring to VSS and S 2.0 deg.
 
 ## Capacitor array, switches and phases
 
