@@ -14,7 +14,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=700)
+    parser.add_argument("--width", type=int, default=500)
     parser.add_argument("--max-kb", type=int, default=100)
     args = parser.parse_args()
 

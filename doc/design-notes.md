@@ -155,10 +155,12 @@ extracted, and from the same command with `--schematic`.
 | p1_loop.p1_pm_deg, schematic | 69.2 | 76.5 | 67.2 | 67.4 | 63.3 |
 
 The area (ota.area_um2) is 25,877 um2 against the goal of 30,000 um2, and the wiring
-(ota.wiring_fF) 934 fF. At the crossing ff, 85 C, 1.08 V (`--at vdd=1.08`) the extracted margin is
-49.8 deg against 58.3 deg on the schematic. By the same diagnostic, N's capacitance to VSS (115 fF,
-almost all of it Cc1's bottom plate over the substrate) costs 4.3 deg there, N's other wiring 2.2
-deg, and A's wiring to VSS and S 2.0 deg.
+(ota.wiring_fF) 934 fF. The picture `doc/ota_layout.png` is `$PYTHON_EXE tools/layout_png.py
+build/layout/ota.gds doc/ota_layout.png` on the GDS of f5afdab; its default width is now 500 px,
+since the taller core gave 143 kB at 700 px, over the tool's 100 kB. At the crossing ff, 85 C, 1.08
+V (`--at vdd=1.08`) the extracted margin is 49.8 deg against 58.3 deg on the schematic. By the same
+diagnostic, N's capacitance to VSS (115 fF, almost all of it Cc1's bottom plate over the substrate)
+costs 4.3 deg there, N's other wiring 2.2 deg, and A's wiring to VSS and S 2.0 deg.
 
 ## Capacitor array, switches and phases
 
