@@ -15,18 +15,18 @@ XMm2  A   D1  VSS VSS sg13_lv_nmos w=24u l=1u ng=3
 * Both branches are copies: N then sits at B, and r21 = r22, so the zero meets p2 when
 * Cc1 = A3 Cc2.
 XM21  C21 A    VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2    ; L = 0.5 um keeps A's pole above the reset-phase crossover
-XMc21 N   VBNC C21 VSS sg13_lv_nmos w=48u l=1u ng=4      ; L = 1 um: r2 without a slow pole at C21
+XMc21 N   VBNC C21 VSS sg13_lv_nmos w=32u l=0.5u ng=4    ; short: C21's pole far above the reset-phase crossover
 XMp21 P21 VBP  VDD VDD sg13_lv_pmos w=72u l=1u ng=8
 XMq21 N   VBPC P21 VDD sg13_lv_pmos w=72u l=0.5u ng=8
-* Cc1 = 18.5 pF, about A3 Cc2: the doublet bench's balance over the corners and the swing.
+* Cc1 = 19.6 pF, about A3 Cc2: the doublet bench's balance over the corners and the swing.
 * Top plates on A.
-XCc1a A   N   cap_cmim w=64u l=64u
-XCc1b A   N   cap_cmim w=64u l=64u
-XCc1c A   N   cap_cmim w=64u l=64u
+XCc1a A   N   cap_cmim w=66u l=66u
+XCc1b A   N   cap_cmim w=66u l=66u
+XCc1c A   N   cap_cmim w=66u l=66u
 
 * Stage 2.2, gain branch
 XM22  C22 A    VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2
-XMc22 B   VBNC C22 VSS sg13_lv_nmos w=48u l=1u ng=4
+XMc22 B   VBNC C22 VSS sg13_lv_nmos w=32u l=0.5u ng=4
 XMp22 P22 VBP  VDD VDD sg13_lv_pmos w=72u l=1u ng=8
 XMq22 B   VBPC P22 VDD sg13_lv_pmos w=72u l=0.5u ng=8
 
@@ -34,7 +34,7 @@ XMq22 B   VBPC P22 VDD sg13_lv_pmos w=72u l=0.5u ng=8
 * A slow loop holds N at B against branch 2.1's DC mismatch. Its current enters at C21, below
 * the cascode, so N keeps the cascode's resistance. Ce returns to the replica diode XR, so E
 * starts at XMx's operating level at power-up.
-XMet  SE  VBP VDD VDD sg13_lv_pmos w=0.15u l=120u     ; 2 nA: keeper crossover well under the 20 kHz doublet
+XMet  SE  VBP VDD VDD sg13_lv_pmos w=0.15u l=60u      ; 4 nA: keeper crossover under the 20 kHz doublet
 XMe1  E1  N   SE  SE  sg13_lv_pmos w=0.5u l=2u
 XMe2  E   B   SE  SE  sg13_lv_pmos w=0.5u l=2u
 XMel1 E1  E1  VSS VSS sg13_lv_nmos w=0.15u l=10u
