@@ -21,9 +21,9 @@ GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 # Every run starts from 0 V with supply and bias ramped, as the stage powers up: ngspice's
 # operating-point search fails on the whole stage at several corners (DR12). The gain run holds
-# P1 for 400 us: with mismatch the keeper's E slews at 0.5 mV/us to well off its preset, and a
-# 150 us hold left a sample at 0.16 % gain error. The search run needs only 15 us.
-T0_GAIN, T0_SEARCH = 400e-6, 15e-6
+# P1 for 500 us: with mismatch the keeper's E slews 0.2 V off its preset at about 1 mV/us, and a
+# shorter hold left samples at up to 0.34 % gain error. The search run needs only 15 us.
+T0_GAIN, T0_SEARCH = 500e-6, 15e-6
 
 # Search run timing
 # Decisions are read and held 80 to 90 ns into each cycle, 30 ns into P2 with DH and DL settled,

@@ -163,13 +163,18 @@ replica's level, which the 150 us power-up of the benches could not reach. Fix: 
 at 16 nA (0.6/60 um): in the same sample, rerun by hand, N settles within 2.4 mV of B and the gain
 error falls to 0.057 %. The sign-off run's mismatch rows are on this circuit.
 
-**Gain error 0.159 % in one of six mismatch samples with the 2 nA keeper.** `signoff sim
+**Gain error 0.159 and 0.337 % in mismatch samples with the 2 nA keeper.** `signoff sim
 signoff/mdac.toml mc --corner ss_cold --samples 6 --schematic` on commit def851a gave 0.016 to
-0.159 % (sample 2), the same failure as the 4 nA keeper's above: E slews at 0.5 mV/us and the
-branches' mismatch moves it well off its preset. A faster keeper would sit on the doublet again.
-Fix: the mismatch bench's gain run holds P1 for 400 us in place of 150 us (a few hundred steps at
-the 1 us cap): sample 2 then gave 0.016 %. At the nominal corners the preset leaves E close and
-the startup bench reads 34 to 91 us, inside the 150 us hold of the other stage benches.
+0.159 % (sample 2), the same failure as the 4 nA keeper's above: E slews at 0.5 mV/us (less at
+-40 C) and the branches' mismatch moves it well off its preset. A 400 us hold mended sample 2
+(0.016 %), but sample 7 then gave 0.337 %: a probe of its run (outside CI) showed N 0.40 V under B
+at 398 us, with E still falling at 0.3 mV/us. Fix: the keeper's tail at 4 nA (XMet 0.15/60 um),
+which the doublet still allows (at most 38 uV, schematic), and the mismatch bench's gain run holds
+P1 for 500 us (a few hundred steps at the 1 us cap). In sample 7 N then comes within 0.10 V of B
+at 300 us, 14 mV at 350 us and 7 mV at 398 us, with E 0.21 V under its preset. A keeper source of
+10 uA in place of 6 uA (more range, more gm in XMx) raised the tt doublet term from 14 to 65 uV
+and was not kept. At the nominal corners the preset leaves E close and the startup bench reads
+46 to 122 us, inside the 150 us hold of the other stage benches.
 
 ## Op-amp core layout
 
