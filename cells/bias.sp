@@ -6,14 +6,14 @@
 
 * Input mirror
 XMni IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
-XMnp VBP   IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
+XMnp VBP   IBIAS VSS VSS sg13_lv_nmos w=4u l=1u         ; 20 uA
 XMno VBO   IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 XMnq VBPC  IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 
 * VBP, stage 1 and 2 sources
-* No capacitor: the line settles within a few ns of each step's kick, so no slow mode carries
-* the kick into the next cycles.
-XMpd VBP   VBP   VDD VDD sg13_lv_pmos w=10u l=1u ng=2
+* No capacitor, and the diode at 20 uA: the tail's and loads' gates (about 3 pF) then put the
+* line's mode near 12 MHz, which settles within the phase after each step's kick.
+XMpd VBP   VBP   VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 
 * VBO, output stage source
 * The diode is at the output source's length, so the pair is a mirror. The MOS capacitor keeps
