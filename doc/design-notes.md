@@ -163,6 +163,26 @@ replica's level, which the 150 us power-up of the benches could not reach. Fix: 
 at 16 nA (0.6/60 um): in the same sample, rerun by hand, N settles within 2.4 mV of B and the gain
 error falls to 0.057 %. The sign-off run's mismatch rows are on this circuit.
 
+**Reset phase margin 54.0 deg at ff_hot once extracted, 49.8 deg at ff, 85 C, 1.08 V.** The
+drawn core (section Op-amp core layout) adds about 115 fF of Cc1's bottom plate to N, which Cc1
+ties to A near the reset crossover. Attempts, each with `signoff sim signoff/mdac.toml p1_loop
+--corner ff_hot --at vdd=1.08` on the schematic (58.3 deg as the core was drawn): (1) stage-2
+NMOS cascodes 32/0.5 um in place of 48/1 um, so their source nodes' pole moves up: 61.1 deg,
+kept, with Cc1 from 18.5 to 19.6 pF to rebalance the doublet; (2) both stage-2 branches at 4/3 of
+their current and width, for a higher pole at A: 61.2 deg, not kept; (3) Rf at 2.8, 3.0 and
+3.4 um: 62.8, 64.5 and 67.5 deg (with (4)), but the sampled op-amp noise rose by 4, 8 and
+21 uV; (4) output stage at 5/4 of its width and current: 64.2 deg for 5 uV more noise. The noise
+row is the tighter (next note), so only (1) was kept: extracted, 57.2 deg at ff_hot (commit of
+this note's sign-off run in the README).
+
+**Input noise 139.7 uV at tt, extracted (limit 150 uV, 7 % margin).** The landed op-amp had 13 %
+(129.8 uV) with Ceq near 2.9 pF and Cc1 at 46 pF. Since Cc1 = A3 Ceq and A3 cannot go much under 8
+with both output devices at minimum length, Cc1 at most 20 pF holds Ceq under 2 pF, and the noise
+follows Ceq: in P2 the pair (37 % of the term) and the stage-2 devices (27 %, referred to the
+input through gm1/gm21 near 1.7) dominate. Attempts on the schematic (model bench at tt, or the
+noise decks run alone): Ceq 1.5 pF, 146 uV; Ceq 2.2 pF, 138 uV with Cc1 needing 21.6 pF; Ceq
+1.84 pF, 146 uV (140 uV extracted). The margin stays under 20 % on this circuit.
+
 **Gain error 0.159 and 0.337 % in mismatch samples with the 2 nA keeper.** `signoff sim
 signoff/mdac.toml mc --corner ss_cold --samples 6 --schematic` on commit def851a gave 0.016 to
 0.159 % (sample 2), the same failure as the 4 nA keeper's above: E slews at 0.5 mV/us (less at
