@@ -59,6 +59,8 @@ if {$ports eq "" || $resistor eq ""} { error "ota.tcl: no ota subcircuit with it
 # substrate, with A and N's trunks nearest. At the reset phase's crossover Cc1 joins N to A, and
 # wiring under Cc1's bottom plate (N) would add several times the plate's own capacitance.
 # The keeper's long tail source is the top row and reaches over Cc1's column.
+# Magic couples facing sidewalls up to 8 um apart, and TopMetal1's sidewall is the thickest, so
+# Cc1's top plate (A) keeps 8.5 um from Ce's (E), the keeper's integrating node.
 array set cap {}
 foreach {name top bottom w l} $caps { set cap($name) [list $top $bottom $w $l] }
 set cc1 [lsort [lsearch -all -inline [array names cap] XCc1*]]
@@ -76,6 +78,8 @@ foreach name $cc1 {
 # bottom plate beyond the MIM, and the gap between plates
 set surround 0.6
 set plate_gap 1.0
+set side_clear 8.5
+set plate_inset 0.8
 set cc1_half [expr {$cc1_w / 2 + $surround}]
 set pitch    [expr {$cc1_l + 2 * $surround + $plate_gap}]
 set core_y1  0.6
@@ -105,13 +109,19 @@ set rows {
     out_n    shared    in     {XM3+ XM3- XM3+ XM3- XM3+ XM3- XM3+ XM3-}
     rf       resistor  -      {XRf}
     out_p    shared    in     {XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3- XMp3+ XMp3-}
-    k_load   shared    below  {XMel1- XMel2+}
     k_pk     shared    below  {XMpk+}
     k_x      shared    below  {XMx+}
+    k_load   shared    below  {XMel2- XMel1+}
     k_xr     shared    below  {XMxr+}
     k_pr     shared    below  {XMpr+}
     k_tail   shared    below  {XMet+}
 }
+
+# Cc2 stands over the output stage from out_n's lower edge up. Its bottom plate is OUT, so the
+# keeper's rows start keeper_clear above it, clear of the plate's fringe.
+set cc2_first    out_n
+set keeper_first k_pk
+set keeper_clear 3.0
 
 # ------------------------------------------------------------------------------------------
 # Trunks: one vertical Metal4 line a net, left to right, A and N nearest Cc1
@@ -362,9 +372,14 @@ foreach {row layout buses list} $rows {
     set below [expr {$buses eq "below" ? $nb * $bus_p + 0.6 : 0.6}]
     set above [expr {0.6 + [llength $gnets] * $bus_p}]
     if {$wide} { set ytop [expr {max($ytop, $cc1_y2)}] }
+    if {$row eq $keeper_first} { set ytop [expr {max($ytop, $cc2_y2 + $keeper_clear - $row_gap - 0.6)}] }
     set yc [expr {$ytop + $row_gap + $hy + $below}]
     set ytop [expr {$yc + $hy + $above}]
     set yc [snap $yc]
+    if {$row eq $cc2_first} {
+        set cc2_y1 [expr {$yc - $hy}]
+        set cc2_y2 [expr {$cc2_y1 + [lindex $cap(XCc2) 3] + 2 * $surround}]
+    }
     getcell $cell child 0 0 parent ${xc}um ${yc}um
     identify $row
     if {!$wide} {
@@ -503,7 +518,8 @@ proc place_cap {name cx cy} {
 set core_y2 [expr {max($ytop, $cc1_y2)}]
 
 # Cc1: one column left of the rows and clear of Ce, plates joined unit to unit on both layers
-set cc1_x [expr {min($col_x1, -$right_half) - $plate_gap - $cc1_half}]
+set cc1_gap [expr {max($plate_gap, $side_clear - 2 * $plate_inset)}]
+set cc1_x [expr {min($col_x1, -$right_half) - $cc1_gap - $cc1_half}]
 set k 0
 foreach name $cc1 {
     set cy [expr {$core_y1 + $cc1_l / 2 + $surround + $k * $pitch}]
@@ -538,16 +554,18 @@ set yn [cc1_reach N $ya]
 plate $cc1_top m6 $ya $cc1_x
 plate $cc1_bottom m5 $yn [expr {$cc1_x + $cc1_w / 2}]
 
-# Ce at the top and Cc2 below it, over the rows. Each bottom plate takes Via4 from its trunk
+# Ce at the top and Cc2 over the output stage. Each bottom plate takes Via4 from its trunk
 # beneath; each top plate reaches its trunk below the bottom plate's lower edge.
 set island [expr {$surround + 0.6 + 0.41 + 0.2}]
-set cap_gap 4.0
-set y2 $core_y2
-foreach name {XCe XCc2} {
+set ce_l [lindex $cap(XCe) 3]
+set ce_y [expr {$core_y2 - $ce_l / 2 - $surround}]
+set cc2_y [expr {$cc2_y1 + [lindex $cap(XCc2) 3] / 2 + $surround}]
+if {$ce_y - $ce_l / 2 - $surround - $cc2_y2 < $side_clear - 2 * $plate_inset} {
+    error "ota.tcl: Ce's top plate is within Magic's side halo of Cc2's"
+}
+foreach name {XCe XCc2} cy [list $ce_y $cc2_y] {
     lassign $cap($name) top bottom w l
-    set cy [expr {$y2 - $l / 2 - $surround}]
     set yt [expr {$cy - $l / 2 - $island}]
-    set y2 [expr {$cy - $l / 2 - $surround - $cap_gap}]
     foreach net [list $top $bottom] span [list [expr {$w / 2 - 1}] [expr {$w / 2 + $surround - 0.5}]] {
         if {abs([trunk $net]) > $span} { error "ota.tcl: trunk $net is not under $name" }
     }
