@@ -216,11 +216,52 @@ extracted, and from the same command with `--schematic`.
 
 The area (ota.area_um2) is 25,877 um2 against the goal of 30,000 um2, and the wiring
 (ota.wiring_fF) 934 fF. The picture `doc/ota_layout.png` is `$PYTHON_EXE tools/layout_png.py
-build/layout/ota.gds doc/ota_layout.png` on the GDS of f5afdab; its default width is now 500 px,
+build/layout/ota.gds doc/ota_layout.png` on the GDS of c86a685; its default width is now 500 px,
 since the taller core gave 143 kB at 700 px, over the tool's 100 kB. At the crossing ff, 85 C, 1.08
 V (`--at vdd=1.08`) the extracted margin is 49.8 deg against 58.3 deg on the schematic. By the same
 diagnostic, N's capacitance to VSS (115 fF, almost all of it Cc1's bottom plate over the substrate)
 costs 4.3 deg there, N's other wiring 2.2 deg, and A's wiring to VSS and S 2.0 deg.
+
+**OUT, A and R still coupled onto the keeper's nodes (commit 43b237e).** The extracted core held
+1.66 fF from OUT onto E1, the keeper's mirror node at about 1 nA, and 0.53 fF onto E. The keeper's
+load row and its Metal3 buses sat under the upper edge of Cc2, whose bottom plate is OUT, with 17
+um2 of E1's bus beneath the plate. A held 2.33 fF onto E and R 1.06 fF. In both cases a top plate
+on TopMetal1 faced Ce's top plate (E), Cc1's at 2.6 um over 42 um and Cc2's at 5.6 um. The kit's
+extraction couples facing sidewalls up to 8 um apart (its side halo), and TopMetal1's sidewall is
+the thickest. Fix (c86a685): Cc2 keeps its place over the output stage from out_n's lower edge,
+and the keeper's rows start 3 um above its top, with XMpk's row first, so that C21's trunk ends
+below the load row. The load row now faces E1's drain towards E1's trunk, so that E1's bus crosses
+only the VBP, E and XR trunks. Cc1's column moves 5.9 um left, and its top plates keep 8.5 um
+from Ce's. The core grows from 25,334 to 27,079 um2 (goal 30,000 um2).
+
+The table below lists every extracted coupling from a signal net onto E, E1 and SE above 0.05 fF,
+from `signoff extract signoff/ota.toml ota` at each commit (`grep Cw build/extracted/ota.spice`).
+A and N are the sums of all extracted capacitors on the net.
+
+| Coupling | 43b237e | c86a685 | Target |
+|---|---|---|---|
+| OUT onto E1 | 1.661 fF | 0.017 fF | 0.1 fF |
+| OUT onto E | 0.535 fF | 0.082 fF | 0.3 fF |
+| A onto E | 2.331 fF | none | 0.3 fF |
+| R onto E | 1.063 fF | 0.107 fF | 0.3 fF |
+| R onto E1 | 0.122 fF | 0.040 fF | 0.1 fF |
+| N onto E | 0.285 fF | 0.064 fF | 0.3 fF |
+| C21 onto E1 | 0.219 fF | none | 0.1 fF |
+| C21 onto E | 0.382 fF | 0.345 fF | 0.3 fF |
+| B onto SE | 1.483 fF | 1.483 fF | 0.1 fF |
+| N onto SE | 1.316 fF | 1.316 fF | 0.1 fF |
+| A, total | 83.5 fF | 82.7 fF | |
+| N, total | 177.7 fF | 176.3 fF | |
+
+`signoff run signoff/ota.toml --only drc,lvs,pex,goals` passes on c86a685. The stage benches were
+not run on it. Three couplings still miss. B and N reach SE through the keeper pair's own gates.
+SE is the pair's n-well, since the bulk is tied to the source. Diagnostics on a copy of the GDS,
+extracted with Magic outside CI, took 0.20 fF off B by erasing B's trunk over the pair's row, and
+0.75 fF off B and 0.58 fF off N by erasing the top gate heads. The rest is the gate poly over the
+well, which routing does not change. Dropping the bottom gate contacts (`botc 0`) broke the kit's
+pSD rules in the keeper rows. For C21 onto E, 0.24 fF is XMx's own gate heads and gate poly beside
+its drain strip. With the gate strap erased the routing's share was 0.106 fF. A VSS shield on
+Metal5 over C21's trunk between Cc2 and Ce took it only to 0.318 fF, and it was not kept.
 
 ## Capacitor array, switches and phases
 
