@@ -18,11 +18,11 @@ XM21  C21 A    VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2    ; L = 0.5 um keeps A's 
 XMc21 N   VBNC C21 VSS sg13_lv_nmos w=32u l=0.5u ng=4    ; short: C21's pole far above the reset-phase crossover
 XMp21 P21 VBP  VDD VDD sg13_lv_pmos w=72u l=1u ng=8
 XMq21 N   VBPC P21 VDD sg13_lv_pmos w=72u l=0.5u ng=8
-* Cc1 = 19.6 pF, about A3 Cc2: the doublet bench's balance over the corners and the swing.
+* Cc1 = 19.1 pF, about A3 Cc2: the doublet bench's balance over the corners and the swing.
 * Top plates on A.
-XCc1a A   N   cap_cmim w=66u l=66u
-XCc1b A   N   cap_cmim w=66u l=66u
-XCc1c A   N   cap_cmim w=66u l=66u
+XCc1a A   N   cap_cmim w=65u l=65u
+XCc1b A   N   cap_cmim w=65u l=65u
+XCc1c A   N   cap_cmim w=65u l=65u
 
 * Stage 2.2, gain branch
 XM22  C22 A    VSS VSS sg13_lv_nmos w=14u l=0.5u ng=2
