@@ -132,7 +132,8 @@ The keeper pair's tail went from 16 to 2 nA, with Ce from 7.4 to 3.8 pF. Its loo
 the doublet (slow pole at 37 to 39 kHz with 16 nA, where the bare pair is near 20 kHz) and took
 r21 down with it; at 4 nA the pole sat at 20 kHz and the ff_hot tail fell from 43 to 12 uV. The
 smaller Ce keeps the slew (0.5 mV/us) and crossover of a 4 nA pair on 7.4 pF.
-MIM in the op-amp and bias blocks: 95 pF before, 24.1 pF now (Cc1 18.5, Cc2 1.84, Ce 3.8).
+MIM in the op-amp and bias blocks: 95 pF before, 24.1 pF at this step (Cc1 18.5, Cc2 1.84, Ce
+3.8), 24.7 pF as drawn (Cc1 19.1 pF, next notes).
 
 **Reset phase margin 47.6 deg at ff_hot once extracted (limit 50).** The kit's cap_cmim model
 leaves out the plates' parasitics to the substrate, which extraction adds: about 0.22 pF on N
@@ -168,12 +169,24 @@ drawn core (section Op-amp core layout) adds about 115 fF of Cc1's bottom plate 
 ties to A near the reset crossover. Attempts, each with `signoff sim signoff/mdac.toml p1_loop
 --corner ff_hot --at vdd=1.08` on the schematic (58.3 deg as the core was drawn): (1) stage-2
 NMOS cascodes 32/0.5 um in place of 48/1 um, so their source nodes' pole moves up: 61.1 deg,
-kept, with Cc1 from 18.5 to 19.6 pF to rebalance the doublet; (2) both stage-2 branches at 4/3 of
+kept, with Cc1 from 18.5 to 19.1 pF to rebalance the doublet (next note); (2) both stage-2 branches at 4/3 of
 their current and width, for a higher pole at A: 61.2 deg, not kept; (3) Rf at 2.8, 3.0 and
 3.4 um: 62.8, 64.5 and 67.5 deg (with (4)), but the sampled op-amp noise rose by 4, 8 and
 21 uV; (4) output stage at 5/4 of its width and current: 64.2 deg for 5 uV more noise. The noise
 row is the tighter (next note), so only (1) was kept: extracted, 57.2 deg at ff_hot (commit of
 this note's sign-off run in the README).
+
+**Doublet terms that only the drawn core showed.** On the extracted core (`signoff sim
+signoff/mdac.toml doublet --corner C`, commit e4d553a) ff_cold read 48.7 uV: besides the 51 kHz
+cascade-zero term (+38 uV), a 440 kHz term (-18 uV) and a 6 MHz term (+26 uV) at 0.84 V. The
+440 kHz term was the output's step reaching the keeper: 1.66 fF from OUT onto E1, the error pair's
+mirror node at 1 nA. Deleting that one capacitor from the extracted netlist (a diagnostic outside
+CI) took the term to -5 uV and the 51 kHz term to +22 uV; the layout then moved the keeper's rows
+clear of Cc2's bottom plate (0.017 fF, section Op-amp core layout). The 6 MHz term was VBP's own
+mode, its 10 uA diode against about 3 pF of gates; with the diode at 20 uA it left the slow band
+(ff_cold 22 uV in the same diagnostic). The cascade-zero term then spread from +23 uV (ff_cold) to
+-38 uV (ss_hot) at 0.84 V with Cc1 at 19.6 pF; 18.5 pF gave +38 and -13 uV, and 19.1 pF gives
++31 and -26 uV (worst 32 uV over the five corners).
 
 **Input noise 139.7 uV at tt, extracted (limit 150 uV, 7 % margin).** The landed op-amp had 13 %
 (129.8 uV) with Ceq near 2.9 pF and Cc1 at 46 pF. Since Cc1 = A3 Ceq and A3 cannot go much under 8

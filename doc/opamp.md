@@ -16,18 +16,18 @@ Cascade Zero" (Jin, Seo, Kim and Cho, Electronics, 2023), sections 2 and 3.
 | Stage | Devices | Output |
 |---|---|---|
 | 1 | PMOS pair 2 x 135/0.5 um, tail 215 uA, NMOS mirror 24/1 um | A |
-| 2.1, compensation | NMOS driver 14/0.5 um gated by A, NMOS cascode 48/1 um at VBNC, PMOS load 72/1 um with a PMOS cascode 72/0.5 um at VBPC | N |
+| 2.1, compensation | NMOS driver 14/0.5 um gated by A, NMOS cascode 32/0.5 um at VBNC, PMOS load 72/1 um with a PMOS cascode 72/0.5 um at VBPC | N |
 | 2.2, gain | The same devices as 2.1 | B |
 | 3 | NMOS common source 32/0.13 um, PMOS source 72/0.13 um on its own line VBO | OUT |
 
-Cc1 (three 64 um cap_cmim units, 18.5 pF) runs from A to N, with its top plate on A. Cc2
-(1.84 pF) in series with Rf (rppd 1/2.6 um) runs from B to OUT. A slow loop (2 nA error pair,
+Cc1 (three 65 um cap_cmim units, 19.1 pF) runs from A to N, with its top plate on A. Cc2
+(1.84 pF) in series with Rf (rppd 1/2.6 um) runs from B to OUT. A slow loop (4 nA error pair,
 3.8 pF on E) holds N at B against the branches' mismatch. Its current enters at C21, below the
 cascode, and its capacitor returns to a replica diode of the sink, which presets E at power-up.
 
 The bias block makes four lines from diode-connected devices: VBP (stage-1 tail, stage-2 loads,
 keeper), VBPC (load cascodes), VBO (output source) and VBNC (stage-2 cascodes, with a triode foot
-that sets the drivers' VDS). Only VBO carries a capacitor, a 1.1 pF MOS capacitor that keeps its
+that sets the drivers' VDS). VBP's diode runs at 20 uA. Only VBO carries a capacitor, a 1.1 pF MOS capacitor that keeps its
 diode's noise out of the sampling band. The other lines settle within a phase of each step's kick.
 
 ## 2. Hand equations
@@ -46,7 +46,7 @@ gm1/gm21. With the two stage-2 branches as copies (gm22 = gm21, r22 = r21):
 The pair's slow term at 48 ns into a step of |VRES - VSUM| is that step times
 (z_C1 - p2) / (beta fu) = eps / (beta gm1 r22 A3), with eps the pair's relative spacing. Noise
 and speed set Ceq near 1.5 to 2 pF, so Cc1 follows A3. Both output devices are at minimum length,
-so A3 is 7 to 9 over the corners and the swing and Cc1 is 18.5 pF with Ceq = 1.84 pF.
+so A3 is 7 to 9 over the corners and the swing and Cc1 is 19.1 pF with Ceq = 1.84 pF.
 
 ## 3. Figures
 
