@@ -10,7 +10,7 @@ Design review table
 1. Findings
 -----------
 
-The table below holds every finding of the design review (DR1 to DR20) and the two cases of the
+The table below holds every finding of the design review (DR1 to DR29) and the two cases of the
 second review. Severity is high where the finding breaks a row of the specification, medium where
 it breaks an own row or a margin, and low where it affects a figure that no row judges. Figures
 name their run: "CI" is the sign-off run that the README's table of results names (op-amp core
@@ -125,14 +125,65 @@ extracted), and other runs give their command. A row that is not met stands in
    * - DR19
      - Little room for more capacitance on node A
      - High
-     - Cc1's top plate on A, net A short in the layout, Cc2 raised to 2.9 pF for the extracted
-       bottom-plate load on N
+     - Cc1's top plate on A, net A short, Cc1 over bare substrate beside the rows; since DR26,
+       stage-2 branches as copies (gm21 = gm22), cascodes 32/0.5 um, Cc2 back to 1.84 pF
      - ``p1_loop`` (row reset_phase_margin) extracted, CI
    * - DR20
      - The doublet_tail bench cannot see the doublet
      - Medium
      - The figure comes from a fitted loop gain at three output levels; leakage printed apart
      - ``doublet`` (row doublet_tail), ``settle`` (row leak_phase), CI; ``tests/test_vfit.py``
+   * - DR21
+     - Bias-line modes (0.64 and 1.84 MHz) in the doublet figure at tt
+     - Medium
+     - Found by holding one line at a time with an ideal capacitor (outside CI, design notes);
+       no capacitor on VBP, VBPC and VBNC, VBP's diode at 20 uA, a 1.1 pF MOS capacitor on VBO;
+       the keeper's nodes kept clear of OUT in the layout
+     - ``doublet`` (row doublet_tail), every slow term printed with its frequency, CI
+   * - DR22
+     - The doublet bench scaled every output level by a 0.59 V step
+     - Medium
+     - Each level scaled by its own step from VSUM; five levels from 0.24 to 0.84 V
+     - ``doublet``, CI; ``tests/test_doublet.py`` (a known doublet in both orders)
+   * - DR23
+     - Threshold-edge points with an overdrive anywhere from 11 to 89 uV
+     - Medium
+     - DR23_FIX
+     - ``threshold_edge`` (rows threshold_edge_valid, threshold_edge_residue), CI
+   * - DR24
+     - The strobe waited for the P1E lead chain
+     - Medium
+     - DR24_FIX
+     - ``cmp_t``, ``threshold_edge`` and ``phasegen_t`` at every corner, CI
+   * - DR25
+     - The comparator block's validity row counted from an ideal strobe
+     - Low
+     - DR25_FIX
+     - ``cmp_t`` (row cmp_valid), CI
+   * - DR26
+     - About 95 pF of compensation and bias capacitance around 3 pF of signal
+     - Medium
+     - Output devices at minimum length (A3 near 8), Ceq 1.84 pF, Cc1 19.1 pF, no bias MIM:
+       24.7 pF of MIM in the op-amp and bias blocks; core drawn in 26,863 um2
+     - Goal ota.area_um2 in ``signoff/ota.toml``; every op-amp row, CI
+   * - DR27
+     - ``make typ``, ``corners`` and ``mc`` stopped at once in a fresh clone
+     - Medium
+     - The core's GDS is a file target that every simulation target builds first
+     - ``tests/test_make_targets.py`` (``make -n`` in a clean copy)
+   * - DR28
+     - Thin margins: model match, reset phase margin, noise
+     - Medium
+     - DR28_FIX
+     - ``model`` (rows model_match, input_noise), ``p1_loop``, CI
+   * - DR29
+     - Checks written down as done that were not, tests that could not fail
+     - Medium
+     - LU.b and wide-metal spacing stated as covered by the sign-off's DRC run of the kit's deck,
+       with no script of the project's own; known-answer tests for the doublet and model
+       measurements; logic vector test against hand-typed answers; stale text removed
+     - pytest (``test_doublet``, ``test_model``, ``test_logic_vectors``, ``test_results_table``,
+       ``test_ci_entry``)
    * - Case 1
      - Cc1 across stage 2's own path gives no cascade zero
      - High
