@@ -30,7 +30,7 @@ Bvin  vin_s 0 V={v(vfol)}
 Rvin  vin_s vin 50
 
 * Comparators
-Xheld vin inn strobe p1e p1eb qh doneh vdd 0 cmp_n
+Xheld vin inn strobe p1e strobe qh doneh vdd 0 cmp_n
 Xlive vin inn strobe vdd 0    ql donel vdd 0 cmp_n
 
 .control

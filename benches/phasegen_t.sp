@@ -54,8 +54,8 @@ Rvl  vinl_s vinl 50
 * fb = 1 holds cmp_n's completion low: a comparator that never finishes.
 Xpg  clk p1 p1b p1e p1eb p2 p2b strobe vdd 0 phasegen
 Xlad vrlp vrln vth_hi vth_lo 0 ladder
-Xch  vinh vth_hi strobe p1e p1eb dh doneh_c vdd 0 cmp_n
-Xcl  vinl vth_lo strobe p1e p1eb dl donel vdd 0 cmp_p
+Xch  vinh vth_hi strobe p1e strobe dh doneh_c vdd 0 cmp_n
+Xcl  vinl vth_lo strobe p1e strobe dl donel vdd 0 cmp_p
 Rdh  doneh_c doneh {fb > 0.5 ? 1e12 : 1m}
 Rdhg doneh   0     {fb > 0.5 ? 1 : 1e12}
 Xdac vinh sum out vrefp vcm vrefn p1 p1b p1e p1eb p2 p2b dh dl doneh donel vdd 0 capdac
@@ -142,17 +142,24 @@ let t_p1f1 = -1
 let t_p1f9 = -1
 let t_p2r1 = -1
 let t_p2r9 = -1
-meas tran t_p1f  when v(p1)=$&vh fall=2
-meas tran t_p2r  when v(p2)=$&vh rise=2
-meas tran t_p2f  when v(p2)=$&vh fall=2
-meas tran t_p1r  when v(p1)=$&vh rise=2
-meas tran t_p1ef when v(p1e)=$&vh fall=2
-meas tran t_str  when v(strobe)=$&vh rise=2
-meas tran t_p1f1 when v(p1)=$&v9 fall=2
-meas tran t_p1f9 when v(p1)=$&v1 fall=2
-meas tran t_p2r1 when v(p2)=$&v1 rise=2
-meas tran t_p2r9 when v(p2)=$&v9 rise=2
+* Each edge is the first after a time in cycle 1, since the power-up from 0 V may add crossings
+* in cycle 0.
+meas tran t_p1f  when v(p1)=$&vh fall=1 td=145n
+meas tran t_p2r  when v(p2)=$&vh rise=1 td=145n
+meas tran t_p2f  when v(p2)=$&vh fall=1 td=195n
+meas tran t_p1r  when v(p1)=$&vh rise=1 td=195n
+meas tran t_p1ef when v(p1e)=$&vh fall=1 td=145n
+meas tran t_str  when v(strobe)=$&vh rise=1 td=145n
+meas tran t_p1f1 when v(p1)=$&v9 fall=1 td=145n
+meas tran t_p1f9 when v(p1)=$&v1 fall=1 td=145n
+meas tran t_p2r1 when v(p2)=$&v1 rise=1 td=145n
+meas tran t_p2r9 when v(p2)=$&v9 rise=1 td=145n
+let t_p1e9 = -1
+let t_p1e1 = -1
+meas tran t_p1e9 when v(p1e)=$&v9 fall=1 td=145n
+meas tran t_p1e1 when v(p1e)=$&v1 fall=1 td=145n
 let t_first = min(min(min(t_p1f, t_p2r), min(t_p2f, t_p1r)), min(min(t_p1ef, t_str), min(min(t_p1f1, t_p1f9), min(t_p2r1, t_p2r9))))
+let t_first = min(t_first, min(t_p1e9, t_p1e1))
 if t_first lt 0
   echo "phasegen_t: a phase edge is missing in cycle 1, no figure"
   quit 1
@@ -163,6 +170,7 @@ let p1e_lead_ns = (t_p1f - t_p1ef)*1e9
 let strobe_lag_ns = (t_str - t_p1ef)*1e9
 let p1_edge_ns = (t_p1f9 - t_p1f1)*1e9
 let p2_edge_ns = (t_p2r9 - t_p2r1)*1e9
+let p1e_edge_ns = (t_p1e1 - t_p1e9)*1e9
 
 * Legs, cycles 1 to 11
 * The decided leg is read from DH and DL at the end of P2. Its gate's crossing of VDD/2 gives
@@ -250,6 +258,7 @@ echo "p1e_lead_ns = $&p1e_lead_ns"
 echo "strobe_lag_ns = $&strobe_lag_ns"
 echo "p1_edge_ns = $&p1_edge_ns"
 echo "p2_edge_ns = $&p2_edge_ns"
+echo "p1e_edge_ns = $&p1e_edge_ns"
 echo "tdec_edge_ns = $&tdec_edge_ns"
 echo "tconn_ns = $&tconn_ns"
 echo "tconn_min_ns = $&tconn_min_ns"

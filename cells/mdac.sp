@@ -6,8 +6,10 @@
 .subckt mdac VIN VRES VREFP VCM VREFN VRLP VRLN VSUM IBIAS CLK DH DL VDD VSS
 Xpg   CLK P1 P1B P1E P1EB P2 P2B STROBE VDD VSS phasegen
 Xlad  VRLP VRLN VTH_HI VTH_LO VSS ladder
-Xcmph VIN VTH_HI STROBE P1E P1EB DH DONEH VDD VSS cmp_n
-Xcmpl VIN VTH_LO STROBE P1E P1EB DL DONEL VDD VSS cmp_p
+* The comparators' PMOS track switches open on STROBE, not on P1EB, which comes late for the
+* top-plate dummy.
+Xcmph VIN VTH_HI STROBE P1E STROBE DH DONEH VDD VSS cmp_n
+Xcmpl VIN VTH_LO STROBE P1E STROBE DL DONEL VDD VSS cmp_p
 Xdac  VIN SUM VRES VREFP VCM VREFN P1 P1B P1E P1EB P2 P2B DH DL DONEH DONEL VDD VSS capdac
 Xota  VSUM SUM VRES VBP VBPC VBO VBNC VDD VSS ota
 Xbias IBIAS VBP VBPC VBO VBNC VDD VSS bias

@@ -15,12 +15,18 @@ XMx1a X1  CI  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMx1b X1  P2  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 XMx1c NX1 CI  VDD VDD sg13_lv_pmos w=2u   l=0.13u
 XMx1d X1  P2  NX1 VDD sg13_lv_pmos w=2u   l=0.13u
+* Only the falling edge of X1B is slow (L = 0.6 um NMOS), to hold P1E off until P2 has fallen.
+* The rising edge starts the comparators, so it is fast.
 XMa1n X1B X1  VSS VSS sg13_lv_nmos w=0.5u l=0.6u
-XMa1p X1B X1  VDD VDD sg13_lv_pmos w=1u   l=0.6u
+XMa1p X1B X1  VDD VDD sg13_lv_pmos w=1u   l=0.13u
 
-* P1E
-XMe1n P1E X1B VSS VSS sg13_lv_nmos w=1u l=0.13u
-XMe1p P1E X1B VDD VDD sg13_lv_pmos w=2u l=0.13u
+* P1E and STROBE
+* STROBE is one gate after P1E: the comparators' track switches (TRK = P1E, TRKB = STROBE) are
+* open before either tail conducts.
+XMe1n P1E    X1B VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMe1p P1E    X1B VDD VDD sg13_lv_pmos w=2u l=0.13u
+XMs1n STROBE P1E VSS VSS sg13_lv_nmos w=2u l=0.13u
+XMs1p STROBE P1E VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 
 * P1E lead
 * Two L = 0.6 um stages: P1 falls 0.44 to 0.95 ns after P1E.
@@ -37,7 +43,7 @@ XMq1p Q1   D2 VDD VDD sg13_lv_pmos w=1u   l=0.13u
 XMq2n P1EB Q1 VSS VSS sg13_lv_nmos w=1u   l=0.13u
 XMq2p P1EB Q1 VDD VDD sg13_lv_pmos w=2u   l=0.13u
 
-* P1, P1B and STROBE
+* P1 and P1B
 XMz1n ZP     D2 VSS VSS sg13_lv_nmos w=2u  l=0.13u
 XMz1p ZP     D2 VDD VDD sg13_lv_pmos w=4u  l=0.13u
 XMz2n ZN     ZP VSS VSS sg13_lv_nmos w=2u  l=0.13u
@@ -46,8 +52,6 @@ XMp1n P1     ZN VSS VSS sg13_lv_nmos w=6u  l=0.13u ng=2
 XMp1p P1     ZN VDD VDD sg13_lv_pmos w=12u l=0.13u ng=4
 XMb1n P1B    ZP VSS VSS sg13_lv_nmos w=5u  l=0.13u ng=2
 XMb1p P1B    ZP VDD VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XMs1n STROBE ZP VSS VSS sg13_lv_nmos w=2u  l=0.13u
-XMs1p STROBE ZP VDD VDD sg13_lv_pmos w=4u  l=0.13u
 
 * P2 branch, X2 = NOR(C, P1)
 XMx2a X2  C   VSS VSS sg13_lv_nmos w=0.5u l=0.13u
