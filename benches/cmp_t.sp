@@ -6,42 +6,59 @@ bugle-mdac cmp_t bench
 
 .param tper=100n
 .param odh=0 odl=0
-.param vslew=120e6 vrest=0.25 trel=0.5n
+.param vslew=120e6 vrest=0.25
 .param seq=0
 .param thr_only=0
 .csparam thr_only={thr_only}
 
-* Supply, ladder and phases
-* TRK (P1E) is high from 0.5 to 49.6 ns of each 100 ns cycle, and STROBE rises at 50 ns.
+* Supply, clock, phases and ladder
+* CLK is high for the first 50 ns of each 100 ns cycle (P1) and falls at 50 ns, through 50 ohms
+* with 100 ps edges as in the stage. STROBE and the track phases come from the phase generator,
+* wired as in the stage. NMOS Mtl is the capdac's top-plate switch on P1E. The phase generator
+* has its own supply, so that i(vdd) is the comparators' and the ladder's.
 Vdd    vdd    0 {vdd}
+Vddp   vddp   0 {vdd}
+Vclk   clk_s  0 pulse({vdd} 0 50n 100p 100p 49.9n {tper})
+Rclk   clk_s  clk 50
+Cw_clk clk    0 10f
+Xpg    clk p1 p1b p1e p1eb p2 p2b stb vddp 0 phasegen
+Vsum   vsum   0 0.25
+XMtl   vsum p1e vsum 0 sg13_lv_nmos w=6u l=0.13u ng=2
+Cw_p1e p1e    0 2f
+
 Vrlp   rlp_s  0 0.84
 Vrln   rln_s  0 0.24
 Rrlp   rlp_s  vrlp 50
 Rrln   rln_s  vrln 50
 Xlad   vrlp vrln vth_hi vth_lo 0 ladder
 
-Vstb   stb    0 pulse(0 {vdd} 49.95n 100p 100p 49.9n {tper})
-Vtrk   trk    0 pulse(0 {vdd} 0.45n 100p 100p 49.05n {tper})
-Vtrkb  trkb   0 pulse({vdd} 0 0.45n 100p 100p 49.05n {tper})
-
 * Input levels by cycle
 * seq = 0 is the bisection (threshold + overdrive). seq = 1: dummy, +5 mV, -5 mV, +0.1 mV,
 * -0.1 mV about the measured thresholds, then 0.84 and 0.24 V.
 Bk    kc   0 V={floor(time/tper)}
-Btc   tcyc 0 V={(time - tper*floor(time/tper))*1e9}
 Blh   lvh  0 V={seq < 0.5 ? 0.615 + odh : (v(kc) < 0.5 ? 0.565 + odh : v(kc) < 1.5 ? 0.620 + odh : v(kc) < 2.5 ? 0.610 + odh : v(kc) < 3.5 ? 0.6151 + odh : v(kc) < 4.5 ? 0.6149 + odh : v(kc) < 5.5 ? 0.84 : 0.24)}
 Bll   lvl  0 V={seq < 0.5 ? 0.465 + odl : (v(kc) < 0.5 ? 0.415 + odl : v(kc) < 1.5 ? 0.470 + odl : v(kc) < 2.5 ? 0.460 + odl : v(kc) < 3.5 ? 0.4651 + odl : v(kc) < 4.5 ? 0.4649 + odl : v(kc) < 5.5 ? 0.84 : 0.24)}
 
 * Preceding stage
-* Slews from 0.25 V at 120 V/us in P1, and back 0.5 ns after the strobe edge.
-Bvh   vinh_s 0 V={vrest + (v(lvh) - vrest)*(v(tcyc) < 50 + trel*1e9 ? min(1, vslew*1e-9*v(tcyc)/max(1e-6, abs(v(lvh) - vrest))) : 1 - min(1, vslew*1e-9*(v(tcyc) - 50 - trel*1e9)/max(1e-6, abs(v(lvh) - vrest))))}
-Bvl   vinl_s 0 V={vrest + (v(lvl) - vrest)*(v(tcyc) < 50 + trel*1e9 ? min(1, vslew*1e-9*v(tcyc)/max(1e-6, abs(v(lvl) - vrest))) : 1 - min(1, vslew*1e-9*(v(tcyc) - 50 - trel*1e9)/max(1e-6, abs(v(lvl) - vrest))))}
+* Heads for the level in P1 from 0.25 V at 120 V/us, and 0.5 ns after P1 falls back towards
+* 0.25 V, as the stage fixture does.
+Brel  rel    0 V={(v(p1) < vdd/2) && (v(clk_s) < vdd/2) ? 1 : 0}
+Rrel  rel    relrc 1k
+Crel  relrc  0 0.72p
+Btgh  tgh    0 V={v(relrc) > 0.5 ? vrest : v(lvh)}
+Btgl  tgl    0 V={v(relrc) > 0.5 ? vrest : v(lvl)}
+Bfh   0 vfh  I={1p*max(-vslew, min(vslew, (v(tgh) - v(vfh))/0.1n))}
+Bfl   0 vfl  I={1p*max(-vslew, min(vslew, (v(tgl) - v(vfl))/0.1n))}
+Cfh   vfh    0 1p
+Cfl   vfl    0 1p
+Bvh   vinh_s 0 V={v(vfh)}
+Bvl   vinl_s 0 V={v(vfl)}
 Rvh   vinh_s vinh 50
 Rvl   vinl_s vinl 50
 
 * Comparators
-Xch   vinh vth_hi stb trk trkb qh doneh vdd 0 cmp_n
-Xcl   vinl vth_lo stb trk trkb ql donel vdd 0 cmp_p
+Xch   vinh vth_hi stb p1e stb qh doneh vdd 0 cmp_n
+Xcl   vinl vth_lo stb p1e stb ql donel vdd 0 cmp_p
 
 .control
 set num_threads=1
@@ -60,9 +77,9 @@ while n < 14
   alterparam odl = $&ml
   reset
   save v(qh) v(ql) v(vdd)
-  tran 20p 56n
+  tran 20p 58n
   let last = length(v(qh)) - 1
-  if time[last] lt 55.9n
+  if time[last] lt 57.9n
     echo "cmp_t: a bisection run stopped early, no figure"
     quit 1
   end
@@ -103,63 +120,57 @@ alterparam odh = $&thh
 alterparam odl = $&thl
 alterparam seq = 1
 reset
-save v(qh) v(ql) v(doneh) v(donel) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(trk) i(vdd)
+save v(qh) v(ql) v(doneh) v(donel) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(p1e) i(vdd)
 tran 10p 700n
 if time[length(time) - 1] lt 699.9n
   echo "cmp_t: the seven-cycle run stopped early, no figure"
   quit 1
 end
-linearize v(qh) v(ql) v(doneh) v(donel) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(trk) i(vdd)
+linearize v(qh) v(ql) v(doneh) v(donel) v(vdd) v(vth_hi) v(vth_lo) v(stb) v(p1e) i(vdd)
 let vddv = v(vdd)[100]
 let vh = vddv/2
 
 * Decision delay at 5 mV
-* STROBE edge to DONE at VDD/2 in cycles 1 and 2, searched over 5 ns. The output latch is
-* cleared in P1, so Q moves only on a high decision, and DONE rises on either.
-let tdh1 = 99
-let tdh2 = 99
-let tdl1 = 99
-let tdl2 = 99
+* From STROBE at VDD/2 to DONE at VDD/2 in cycles 1 and 2. The output latch is cleared in P1,
+* so Q moves only on a high decision, and DONE rises on either. clk_strobe_ns is the phase
+* generator's delay from the start of the CLK edge.
+let tdh = vector(2)*0 + 99
+let tdl = tdh
+let tstb = tdh
 let k = 1
 while k < 3
-  let i0 = k*10000 + 5000
-  let i1 = i0 + 500
-  let j = i0
-  let th = 99
-  let tl = 99
-  while j < i1
-    if th > 98
-      if (v(doneh)[j] - vh)*(v(doneh)[j+1] - vh) <= 0
-        let th = (j - i0)*0.01
-      end
-    end
-    if tl > 98
-      if (v(donel)[j] - vh)*(v(donel)[j+1] - vh) <= 0
-        let tl = (j - i0)*0.01
-      end
-    end
-    let j = j + 1
+  let tk = k*100e-9 + 45e-9
+  let ts = -1
+  let th = -1
+  let tl = -1
+  meas tran ts when v(stb)=$&vh rise=1 td=$&tk
+  if ts gt 0
+    meas tran th when v(doneh)=$&vh rise=1 td=$&ts
+    meas tran tl when v(donel)=$&vh rise=1 td=$&ts
   end
-  if k = 1
-    let tdh1 = th
-    let tdl1 = tl
-  else
-    let tdh2 = th
-    let tdl2 = tl
+  if min(ts, min(th, tl)) gt 0
+    let tstb[k - 1] = (ts - k*100e-9 - 50e-9)*1e9
+    let tdh[k - 1] = (th - ts)*1e9
+    let tdl[k - 1] = (tl - ts)*1e9
   end
   let k = k + 1
 end
-if max(max(tdh1, tdh2), max(tdl1, tdl2)) gt 98
+if max(vecmax(tdh), vecmax(tdl)) gt 5
   echo "cmp_t: a comparator did not switch within 5 ns of the strobe, no figure"
   quit 1
 end
-let tdec_hi_ns = max(tdh1, tdh2)
-let tdec_lo_ns = max(tdl1, tdl2)
+let tdec_hi_ns = vecmax(tdh)
+let tdec_lo_ns = vecmax(tdl)
+let clk_strobe_ns = vecmax(tstb)
+let tdh1 = tdh[0]
+let tdh2 = tdh[1]
+let tdl1 = tdl[0]
+let tdl2 = tdl[1]
 echo "cmp_n delay +5 mV $&tdh1 ns, -5 mV $&tdh2 ns; cmp_p delay +5 mV $&tdl1 ns, -5 mV $&tdl2 ns"
 
-* Valid levels 4 ns after P1 falls
-* Below 10 % or above 90 % of VDD at the strobe edge + 4 ns, with DONE high: a cleared latch
-* reads low before it has decided.
+* Valid levels 4 ns after CLK falls
+* Below 10 % or above 90 % of VDD 4 ns after the CLK source starts to fall, as threshold_edge
+* reads the stage, with DONE high: a cleared latch reads low before it has decided.
 let q_invalid = 0
 let k = 0
 while k < 7
@@ -200,14 +211,21 @@ while k < 7
 end
 
 * Taps
-* Errors at TRK falling in cycle 2, then each cycle's largest disturbance and its settling to
-* 0.1 mV. tap_settle_ns counts from the inputs' arrival, since the pair couples their 120 V/us
-* slew onto the taps; tap_settle_trk_ns counts from TRK rising.
+* Errors just before CLK falls in cycle 2, then each cycle's largest disturbance and its
+* settling to 0.1 mV. tap_settle_ns counts from the inputs' arrival, since the pair couples
+* their 120 V/us slew onto the taps; tap_settle_trk_ns counts from TRK (P1E) rising.
 let ih = 2*10000 + 4960
 let vth_hi_err_mv = abs(v(vth_hi)[ih] - 0.615)*1e3
 let vth_lo_err_mv = abs(v(vth_lo)[ih] - 0.465)*1e3
 compose levh values 0.565 0.620 0.610 0.6151 0.6149 0.84 0.24
 compose levl values 0.415 0.470 0.460 0.4651 0.4649 0.84 0.24
+let trk_rise = -1
+meas tran trk_rise when v(p1e)=$&vh rise=1 td=95n
+if trk_rise lt 0
+  echo "cmp_t: TRK did not rise in cycle 1, no figure"
+  quit 1
+end
+let trk_rise_ns = (trk_rise - 100e-9)*1e9
 let tap_kick_mv = 0
 let tap_settle_ns = 0
 let tap_settle_trk_ns = 0
@@ -244,7 +262,7 @@ while k < 7
       if ts > tap_settle_ns
         let tap_settle_ns = ts
       end
-      let ts = (j - i0)*0.01 - 0.5
+      let ts = (j - i0)*0.01 - trk_rise_ns
       if ts > tap_settle_trk_ns
         let tap_settle_trk_ns = ts
       end
@@ -256,6 +274,6 @@ end
 
 * Supply current, cycles 1 to 6
 let icmp_ua = -mean(i(vdd)[10000,69999])*1e6
-print tdec_hi_ns tdec_lo_ns q_invalid q_wrong vth_hi_err_mv vth_lo_err_mv tap_kick_mv tap_settle_ns tap_settle_trk_ns icmp_ua
+print tdec_hi_ns tdec_lo_ns clk_strobe_ns q_invalid q_wrong vth_hi_err_mv vth_lo_err_mv tap_kick_mv tap_settle_ns tap_settle_trk_ns icmp_ua
 .endc
 .end
