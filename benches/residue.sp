@@ -58,6 +58,8 @@ print t_first t_count
 let vh = v(vdd)[10]/2
 * Every entry starts at -1, so an entry left unwritten stops the deck below.
 let errs = vector(26)*0 - 1
+let serrs = errs
+let dvs = errs
 let derr = errs
 let wrong = errs
 let irefp = errs
@@ -72,9 +74,12 @@ while k lt 27
   let dv = (v(dh)[imid] gt vh) + (v(dl)[imid] gt vh) - 1
   let dideal = (vinv gt 0.615) + (vinv gt 0.465) - 1
   let vr = v(vres)[iend]
-  let errv = abs(vr - (0.54 + 2*(vinv - 0.54) - dv*0.3))*1e3
+  let serr = (vr - (0.54 + 2*(vinv - 0.54) - dv*0.3))*1e3
+  let errv = abs(serr)
   echo "point $&k vin $&vinv d $&dv vres $&vr err_mv $&errv"
   let errs[k - 1] = errv
+  let serrs[k - 1] = serr
+  let dvs[k - 1] = dv
   let derr[k - 1] = errv*(dv ne 0)
   let wrong[k - 1] = dv ne dideal
 
@@ -98,13 +103,26 @@ if written eq 0
 end
 
 let err_max_mv = vecmax(errs)
+
+* Offset
+* The signed error at zero step (VIN = VCM), halfway between the points at 0.528 and 0.552 V,
+* both decided D = 0: mostly the top-plate switch's charge.
+if abs(v(vk)[13997] - 0.528) + abs(v(vk)[14997] - 0.552) gt 1e-6
+  echo "residue: the points either side of VCM are not at 0.528 and 0.552 V, no figure"
+  quit 1
+end
+if abs(dvs[12]) + abs(dvs[13]) gt 0
+  echo "residue: a point either side of VCM was not decided D = 0, no figure"
+  quit 1
+end
+let offset_mv = (serrs[12] + serrs[13])/2
 let err_d1_mv = vecmax(derr)
 let d_wrong = mean(wrong)*26
 let ifeed_refp_ua = vecmax(irefp)
 let ifeed_cm_ua = vecmax(icm)
 let ifeed_refn_ua = vecmax(irefn)
 let ifeed_sum_ua = vecmax(isum)
-print err_max_mv err_d1_mv d_wrong
+print err_max_mv err_d1_mv d_wrong offset_mv
 print ifeed_refp_ua ifeed_cm_ua ifeed_refn_ua ifeed_sum_ua
 let power_up_retries = retries
 print power_up_retries

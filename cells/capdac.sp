@@ -23,10 +23,11 @@ XMfn VIN P1  BF VSS sg13_lv_nmos w=16u l=0.5u ng=4
 XMfp VIN P1B BF VDD sg13_lv_pmos w=32u l=0.2u ng=8
 
 * Top-plate switch
-* The dummy is 0.44x, not 0.5x: the main switch puts well under half its channel charge on SUM.
-* 2.62 um nulls the offset with the real op-amp at tt (about -1.2 mV at OUT per um).
+* The dummy is sized from the switch's channel and overlap charge. While P1E falls the array side
+* is the two sampling switches and the source (about 175 ohm), and OUT the output stage (about
+* 120 ohm), so SUM takes 46 % of the channel charge, not half.
 XMt  SUM P1E  OUT VSS sg13_lv_nmos w=6u    l=0.13u ng=2
-XMtd SUM P1EB SUM VSS sg13_lv_nmos w=2.62u l=0.13u ng=1
+XMtd SUM P1EB SUM VSS sg13_lv_nmos w=2.85u l=0.13u ng=1
 
 * Cf to OUT
 XMon BF P2  OUT VSS sg13_lv_nmos w=48u l=0.5u ng=8
