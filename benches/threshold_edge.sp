@@ -54,7 +54,7 @@ while attempt lt 2
     let estl = 0
     let cyc = 0
     let tstop = 150e-6 + cyc*100e-9 + 70e-9
-    stop when time = $&tstop
+    stop when time ge $&tstop
     if attempt eq 0
       tran 0.1n $&tend 150u 1u uic
     else
@@ -63,10 +63,15 @@ while attempt lt 2
 
 * Search
 * Each stop is a trial: its comparator must be done, and its decision moves that search's
-* level by half the last step, down for a high decision.
+* level by half the last step, down for a high decision. A stop stays armed until deleted, so
+* each trial deletes it before it arms the next.
     let stopped = 1
     while cyc lt npoint
-      if time[length(time) - 1] lt tstop - 1n
+      let tnow = 0
+      if length(time) gt 1
+        let tnow = time[length(time) - 1]
+      end
+      if (tnow lt tstop - 1n) or (tnow gt tstop + 20n)
         let stopped = 0
         break
       end
@@ -97,15 +102,18 @@ while attempt lt 2
         alter vll dc = $&estl
       end
       let cyc = cyc + 1
+      delete all
       if cyc lt npoint
         let tstop = 150e-6 + cyc*100e-9 + 70e-9
-        stop when time = $&tstop
+        stop when time ge $&tstop
       end
       resume
     end
     if stopped eq 1
-      if time[length(time) - 1] ge tend - 0.1n
-        let ran = 1
+      if length(time) gt 1
+        if time[length(time) - 1] ge tend - 0.1n
+          let ran = 1
+        end
       end
     end
   end
