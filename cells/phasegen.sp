@@ -29,7 +29,7 @@ XMs1n STROBE P1E VSS VSS sg13_lv_nmos w=2u l=0.13u
 XMs1p STROBE P1E VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 
 * P1E lead
-* Two L = 0.6 um stages: P1 falls 0.44 to 0.95 ns after P1E.
+* Two L = 0.6 um stages: P1 falls 0.41 to 0.89 ns after P1E.
 XMd1n D1  X1B VSS VSS sg13_lv_nmos w=0.5u l=0.6u
 XMd1p D1  X1B VDD VDD sg13_lv_pmos w=1u   l=0.6u
 XMd2n D2  D1  VSS VSS sg13_lv_nmos w=0.5u l=0.6u

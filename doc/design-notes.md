@@ -129,6 +129,67 @@ gave -0.42 to -0.48 mV (about -1.2 mV per um). Fix: 2.62 um: residue at tt 0.034
 (`signoff sim signoff/mdac.toml residue --corner tt`). The null is empirical at tt, not a
 matched cancellation; it spreads over the corners.
 
+**The top-plate dummy was tuned on the typical residue (DR11).** The 2.62 um dummy above nulled
+the residue at tt and hid the corners' spread behind a tuned zero. It is now sized by hand from
+the switch's charge, with kit values at tt (sg13_lv_nmos: tox 2.24 nm and Lov 29 nm, so
+Cox = 15.4 fF/um2 and Cov = 0.45 fF/um a side; VT = 0.56 V at VSB = 0.25 V and beta = 14 mA/V2
+for the 6 um switch, from a sweep at VDS = 50 mV outside CI). With VGS - VT = 1.2 - 0.25 - 0.56 =
+0.39 V the channel holds Q = W L Cox (VGS - VT) = 6 x 0.13 x 15.4 fF x 0.39 = 4.7 fC, and
+Ron = 1/(beta (VGS - VT)) = 180 ohm. Below turn-on (P1E from 0.81 V down) the SUM-side overlap
+puts Cov W (VT + VSUM) = 2.2 fC on SUM. Above it the channel charge and both overlaps' share,
+2 Cov W (VGS - VT) = 2.1 fC, divide between the two ends while P1E falls (0.1 to 0.16 ns). At
+that speed the 3 pF array is a short, so the SUM side is the two sampling switches in parallel
+with the 50-ohm source, R_S = 175 ohm, and the OUT side the output stage, R_O = 120 ohm. For a
+channel that closes linearly, SUM takes
+
+    f = 1/2 - (R_S - R_O) / (2 (R_S + R_O)) x (1 - ln(1 + a)/a),   a = (R_S + R_O)/Ron = 1.6
+
+that is f = 0.46, and 2.2 + 0.46 x 6.8 = 5.3 fC in all. The dummy, both ends on SUM and its gate
+swinging all of VDD, takes L Cox (VGS - VT) + 2 Cov VDD = 1.87 fC per um of width, so W = 2.85 um.
+Every term scales with VGS - VT or with VDD, so the ratio barely moves over the corners. The
+residue bench now prints the stage's offset (offset_mv: the signed error at VIN = VCM, the mean
+of the points at 0.528 and 0.552 V, both D = 0). With the half-size dummy (3.0 um, f = 0.5) it
+read -0.41 mV at tt (err_max_mv 0.47 mV); at 2.85 um it reads -0.23 mV, with the corners in the
+table below. The slope, -1.2 mV per um, is the one recorded before. The estimate leaves about
+-0.2 mV at tt unexplained: the null at 2.62 um would need f = 0.35. Its cause was not found.
+
+The residue bench at every corner with the 2.85 um dummy (`signoff sim signoff/mdac.toml residue
+--corner C`, at 0bb3409, op-amp core extracted) reads:
+
+| Figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| err_max_mv, residue_error (<= 0.55) | 0.289 | 0.256 | 0.256 | 0.350 | 0.327 |
+| offset_mv | -0.229 | -0.189 | -0.160 | -0.277 | -0.277 |
+
+**STROBE waited for the P1E lead chain (DR24).** STROBE came from ZP, after the two L = 0.6 um
+stages that make P1E lead P1, although the comparators' NMOS track switches open when P1E falls.
+Their PMOS switches opened on P1EB, which comes from the same chain so that the top-plate dummy
+turns on late. The strobe thus came 0.65 to 0.81 ns after P1E at the slow corners, all of it
+latency. X1B's rising edge, which makes P1E fall, also came through an L = 0.6 um PMOS. Fix:
+STROBE is one inverter on P1E, and it drives the comparators' PMOS track switches as well, so
+both track switches are open before either tail conducts (cmp_n's tail turns on at a threshold
+of STROBE, cmp_p's one inverter later). P1EB drives the dummy alone. X1B's PMOS is now
+L = 0.13 um and its NMOS stays at 0.6 um, which keeps P1E off until P2 has fallen, and P1E's
+NMOS is 2 um. At ss_hot CLK to P1E fell from 0.96 to 0.44 ns, and P1E to STROBE from 0.72 to
+0.11 ns (`signoff sim signoff/mdac.toml phasegen_t --corner ss_hot`, before at 29187f8 and after
+at 0bb3409). The phase generator's rows at every corner, at 0bb3409, follow. phasegen_t
+also read its edges from cycle 0 before, where the power-up adds crossings, so its printed
+nonov21_ns and p2_edge_ns were wrong (-100 ns); it now reads them in cycle 1.
+
+| Figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| nonov12_ns (0.5 to 2) | 0.98 | 1.17 | 1.53 | 0.65 | 0.91 |
+| p1e_lead_ns (>= 0.3) | 0.60 | 0.73 | 0.89 | 0.41 | 0.53 |
+| tdec_ns, dac_connection (<= 4) | 2.42 | 2.70 | 3.59 | 1.66 | 2.32 |
+| strobe_lag_ns, P1E to STROBE | 0.07 | 0.11 | 0.11 | 0.04 | 0.05 |
+| p1e_edge_ns, P1E 90 to 10 % | 0.11 | 0.16 | 0.17 | 0.08 | 0.10 |
+
+phasegen_t also prints d_wrong, the cycles whose D differs from the one intended. At ss_hot it
+reads 1: the point 0.1 mV above the threshold that the bench bisects in separate 58 ns runs
+decides low in the twelve-cycle run. The circuit of 29187f8 gives the same (the old bench and
+cells run at ss_hot outside CI), so it is the bench's own bisection, the flaw of DR23, and not
+this change. It is printed only.
+
 **Non-overlap 0.32 ns and P1E lead 0.33 ns at tt.** Only minimum-length gates between the NOR
 feedback points. Fix: one L = 2 um stage and two L = 0.6 um stages: 0.6 to 1.5 ns, lead 0.44 to
 0.95 ns over the corners.
@@ -200,6 +261,86 @@ PMOS overlap cancel: 1.0 to 2.4 mV, back within 0.1 mV in 1.3 ns.
 **Input slew coupled onto the taps through the pair in reset.** The floating tail followed the
 higher input. Fix: a small reset device holds the tail at the rail in reset: tap settling 0.9 ns
 at tt in every cycle.
+
+**threshold_edge_valid missed at ss_cold and ss_hot (DR24).** cmp_p finished 4.1 to 4.3 ns
+after CLK fell there, and four resizings of the comparators had scaled gm and capacitance
+together, which leaves the regeneration time constant where it was. Fix: the strobe one gate
+after P1E (above), which moves every decision about 1.1 ns earlier, with no change to the
+comparators. cmp_p's slowest completion at the 0.05 mV points is now 3.3 ns (ss_cold) and 2.8 ns
+(ss_hot) after CLK falls (edge_done_lo_ns), and no decision is invalid at any corner. Because the
+latency went, the regeneration time constant was left alone: shortening it means shorter latch
+devices and more latch offset, which only the mismatch bench could clear, and it was not run.
+
+**The threshold-edge points had an uncontrolled overdrive (DR23).** Eight halvings over +-10 mV
+left a 78 uV bracket, and the thresholds came from separate 15 us power-ups with another input
+history, so the points meant to lie 0.05 mV from a threshold lay 11 to 89 uV from it. Fix: the
+bench finds both thresholds in the run of its points. After the 150 us power-up, 24 cycles
+bisect them, 12 steps each over +-10 mV, cmp_n and cmp_p in turn. The control block stops the
+run 20 ns into each trial's P2, reads the decision and moves that search's level source
+(`stop when time`, `alter`, `resume`), so the trials, the search and the points share one power-up
+and one history. The bracket is 4.9 uV. The deck reads every trial's level and decision back
+and redoes the bisection, and it stops on a trial that was not done, a level that differs, or a
+threshold at the end of its range. It prints each threshold (thr_hi_mv, thr_lo_mv), the bracket
+(thr_bracket_uv), the overdrive of the closest point to each threshold (overdrive_hi_uv,
+overdrive_lo_uv), how many points fell on the wrong side (edge_side_wrong) and each
+comparator's slowest completion (edge_done_hi_ns, edge_done_lo_ns). The search costs 24
+cycles of the whole stage at RELTOL 1e-5, about 10 s each, where the old bisection's short
+power-ups cost about 8 s a run: one run at tt took 176 s before (29187f8, `signoff sim
+signoff/mdac.toml threshold_edge --corner tt` on a quiet machine) and 337 s after (c208a5c, the
+same command, load about 4). The deck of 29187f8, run alone in ngspice beside it under the same
+load, took 157 s. The bench's time thus roughly doubled, so it misses the aim of keeping its
+CI time: a search in the run needs 24 cycles of the stage (12 halvings for each threshold), and
+the stage's own settling sets the cost of a cycle. A first version held the search's state on
+bench capacitors fed by behavioural sources and took as long (360 s), so the cycles set the
+cost, not the state. Before, the thresholds read -3.16 and +0.66 mV at tt; the strobe change
+moved them to -1.02 and +1.07 mV.
+
+threshold_edge at every corner (`signoff sim signoff/mdac.toml threshold_edge --corner C`, at
+c208a5c, op-amp core extracted) reads:
+
+| Figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| edge_invalid, threshold_edge_valid (0) | 0 | 0 | 0 | 0 | 0 |
+| edge_err_max_mv, threshold_edge_residue (<= 0.55) | 0.265 | 0.233 | 0.246 | 0.311 | 0.303 |
+| thr_hi_mv | -1.023 | -0.935 | -0.974 | -1.013 | -1.145 |
+| thr_lo_mv | 1.072 | 0.955 | 0.911 | 1.316 | 1.130 |
+| overdrive_hi_uv | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 |
+| overdrive_lo_uv | 50.0 | 50.0 | 50.0 | 50.0 | 50.0 |
+| edge_side_wrong | 0 | 0 | 0 | 0 | 0 |
+| edge_done_hi_ns | 1.3 | 2.3 | 2.1 | 0.9 | 0.9 |
+| edge_done_lo_ns | 1.6 | 3.3 | 2.8 | 1.0 | 1.2 |
+| run time, s | 337 | 342 | 340 | 358 | 319 |
+
+The completion times are read on the deck's 0.1 ns grid.
+
+**cmp_t counted from an ideal strobe (DR25).** cmp_t drove STROBE and the track phases from
+ideal sources with 100 ps edges, and read validity 4 ns after its ideal strobe, while the stage
+row counts from CLK. Fix: cmp_t takes STROBE and P1E from the phase generator, driven by CLK
+through 50 ohms, with the comparators wired as in the stage and the top-plate switch's gate on
+P1E. The preceding stage releases VIN 0.5 ns after P1 falls, as in the stage fixture. The
+decision delay is read from STROBE at VDD/2 to DONE at VDD/2, validity 4 ns after the CLK source
+starts to fall, and the deck prints CLK to STROBE (clk_strobe_ns). The phase generator has its
+own supply, so icmp_ua stays the comparators' and the ladder's.
+
+cmp_t at every corner (`signoff sim signoff/mdac.toml cmp_t --corner C`, at 0bb3409) reads:
+
+| Figure (limit) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tdec_hi_ns, cmp_decision_hi (<= 3) | 0.56 | 0.96 | 0.89 | 0.38 | 0.41 |
+| tdec_lo_ns, cmp_decision_lo (<= 3) | 0.84 | 2.01 | 1.56 | 0.51 | 0.55 |
+| q_invalid, cmp_valid (0) | 0 | 0 | 0 | 0 | 0 |
+| vth_hi_err_mv, ladder_tap_hi (<= 2) | 1.00 | 0.92 | 0.90 | 1.11 | 1.09 |
+| vth_lo_err_mv, ladder_tap_lo (<= 2) | 0.99 | 0.91 | 0.90 | 1.11 | 1.09 |
+| clk_strobe_ns | 0.42 | 0.59 | 0.60 | 0.30 | 0.32 |
+| tap_kick_mv | 2.54 | 1.68 | 1.71 | 4.80 | 4.57 |
+| tap_settle_trk_ns | 1.81 | 5.50 | 4.90 | 3.42 | 4.04 |
+
+The tap kick grew (1.0 to 2.4 mV before), most likely because the PMOS track switches now close
+as STROBE falls, so that the StrongARM's reset reaches the taps rather than the isolated hold
+capacitors; no run separated the two. The taps settle
+to 0.1 mV within 5.5 ns of TRK rising, against the ladder's 5 ns budget at ss_cold, and are back
+long before P1E falls (tap errors above). case2_release's wrong_held reads 0 at every corner
+(at 0bb3409).
 
 ## Benches
 
