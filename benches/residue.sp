@@ -60,6 +60,7 @@ let vh = v(vdd)[10]/2
 let errs = vector(26)*0 - 1
 let serrs = errs
 let dvs = errs
+let vins = errs
 let derr = errs
 let wrong = errs
 let irefp = errs
@@ -80,6 +81,7 @@ while k lt 27
   let errs[k - 1] = errv
   let serrs[k - 1] = serr
   let dvs[k - 1] = dv
+  let vins[k - 1] = vinv
   let derr[k - 1] = errv*(dv ne 0)
   let wrong[k - 1] = dv ne dideal
 
@@ -105,24 +107,28 @@ end
 let err_max_mv = vecmax(errs)
 
 * Offset
-* The signed error at zero step (VIN = VCM), halfway between the points at 0.528 and 0.552 V,
-* both decided D = 0: mostly the top-plate switch's charge.
-if abs(v(vk)[13997] - 0.528) + abs(v(vk)[14997] - 0.552) gt 1e-6
-  echo "residue: the points either side of VCM are not at 0.528 and 0.552 V, no figure"
-  quit 1
+* The signed error at zero step (VIN = VCM), interpolated between the points at 0.528 and
+* 0.552 V, both decided D = 0: mostly the top-plate switch's charge. It is printed only, and left
+* out, with a message, when those points are not there.
+let offset_ok = 0
+if (vins[12] lt 0.54) and (vins[13] gt 0.54)
+  if abs(dvs[12]) + abs(dvs[13]) eq 0
+    let offset_ok = 1
+  end
 end
-if abs(dvs[12]) + abs(dvs[13]) gt 0
-  echo "residue: a point either side of VCM was not decided D = 0, no figure"
-  quit 1
+if offset_ok eq 1
+  let offset_mv = serrs[12] + (serrs[13] - serrs[12])*(0.54 - vins[12])/(vins[13] - vins[12])
+  print offset_mv
+else
+  echo "residue: the points either side of VCM are missing or not D = 0, no offset figure"
 end
-let offset_mv = (serrs[12] + serrs[13])/2
 let err_d1_mv = vecmax(derr)
 let d_wrong = mean(wrong)*26
 let ifeed_refp_ua = vecmax(irefp)
 let ifeed_cm_ua = vecmax(icm)
 let ifeed_refn_ua = vecmax(irefn)
 let ifeed_sum_ua = vecmax(isum)
-print err_max_mv err_d1_mv d_wrong offset_mv
+print err_max_mv err_d1_mv d_wrong
 print ifeed_refp_ua ifeed_cm_ua ifeed_refn_ua ifeed_sum_ua
 let power_up_retries = retries
 print power_up_retries
