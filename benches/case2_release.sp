@@ -35,7 +35,10 @@ Xlive vin inn strobe vdd 0    ql donel vdd 0 cmp_n
 
 .control
 save v(qh) v(ql) v(vdd)
-tran 0.05n 400n
+
+* The run starts from 0 V (uic): the operating point of these blocks fails at ss, -40 C, 1.32 V
+* (DR12). The comparators track for 49 ns before their first decision.
+tran 0.05n 400n uic
 
 * No figure unless the run reached its end
 let ran = 0
