@@ -147,8 +147,8 @@ channel that closes linearly, SUM takes
 that is f = 0.46, and 2.2 + 0.46 x 6.8 = 5.3 fC in all. The dummy, both ends on SUM and its gate
 swinging all of VDD, takes L Cox (VGS - VT) + 2 Cov VDD = 1.87 fC per um of width, so W = 2.85 um.
 Every term scales with VGS - VT or with VDD, so the ratio barely moves over the corners. The
-residue bench now prints the stage's offset (offset_mv: the signed error at VIN = VCM, the mean
-of the points at 0.528 and 0.552 V, both D = 0). With the half-size dummy (3.0 um, f = 0.5) it
+residue bench now prints the stage's offset (offset_mv: the signed error at VIN = VCM,
+interpolated between the points at 0.528 and 0.552 V, both D = 0). With the half-size dummy (3.0 um, f = 0.5) it
 read -0.41 mV at tt (err_max_mv 0.47 mV); at 2.85 um it reads -0.23 mV, with the corners in the
 table below. The slope, -1.2 mV per um, is the one recorded before. The estimate leaves about
 -0.2 mV at tt unexplained: the null at 2.62 um would need f = 0.35. Its cause was not found.
@@ -160,6 +160,8 @@ The residue bench at every corner with the 2.85 um dummy (`signoff sim signoff/m
 |---|---|---|---|---|---|
 | err_max_mv, residue_error (<= 0.55) | 0.289 | 0.256 | 0.256 | 0.350 | 0.327 |
 | offset_mv | -0.229 | -0.189 | -0.160 | -0.277 | -0.277 |
+
+The tt run repeated at 17ebba4, where the offset is interpolated at VCM, reads the same.
 
 **STROBE waited for the P1E lead chain (DR24).** STROBE came from ZP, after the two L = 0.6 um
 stages that make P1E lead P1, although the comparators' NMOS track switches open when P1E falls.
@@ -339,8 +341,18 @@ The tap kick grew (1.0 to 2.4 mV before), most likely because the PMOS track swi
 as STROBE falls, so that the StrongARM's reset reaches the taps rather than the isolated hold
 capacitors; no run separated the two. The taps settle
 to 0.1 mV within 5.5 ns of TRK rising, against the ladder's 5 ns budget at ss_cold, and are back
-long before P1E falls (tap errors above). case2_release's wrong_held reads 0 at every corner
-(at 0bb3409).
+long before P1E falls (tap errors above).
+
+The shortest benches of the changed blocks were run again at the crossings, with `signoff sim
+signoff/mdac.toml BENCH --corner C --at vdd=V` (ss, -40 C, 1.32 V; ff, 85 C, 1.08 V; ff, -40 C,
+1.08 V), at 17ebba4. phasegen_t met its rows (nonov12_ns 0.82, 1.15 and 0.85 ns, p1e_lead_ns
+0.49, 0.68 and 0.55 ns, tdec_ns 1.93, 2.90 and 2.15 ns), and so did cmp_t (tdec_lo_ns 0.75,
+0.90 and 0.97 ns, q_invalid 0, tap errors 0.91 to 1.11 mV). case2_release found no operating
+point at ss, -40 C, 1.32 V (timestep too small in the transient operating point), which it had
+found before the strobe change. Fix: it starts from 0 V (uic), as phasegen_t does, and its
+comparators track for 49 ns before the first decision. wrong_held then reads 0 at the five
+corners and the three crossings (at ccd5db2). The crossings of passives against
+transistors (ss_bcs, ff_wcs) were not run again.
 
 ## Benches
 
