@@ -30,12 +30,15 @@ Bvin  vin_s 0 V={v(vfol)}
 Rvin  vin_s vin 50
 
 * Comparators
-Xheld vin inn strobe p1e p1eb qh doneh vdd 0 cmp_n
+Xheld vin inn strobe p1e strobe qh doneh vdd 0 cmp_n
 Xlive vin inn strobe vdd 0    ql donel vdd 0 cmp_n
 
 .control
 save v(qh) v(ql) v(vdd)
-tran 0.05n 400n
+
+* The run starts from 0 V (uic): the operating point of these blocks fails at ss, -40 C, 1.32 V
+* (DR12). The comparators track for 49 ns before their first decision.
+tran 0.05n 400n uic
 
 * No figure unless the run reached its end
 let ran = 0

@@ -58,6 +58,9 @@ print t_first t_count
 let vh = v(vdd)[10]/2
 * Every entry starts at -1, so an entry left unwritten stops the deck below.
 let errs = vector(26)*0 - 1
+let serrs = errs
+let dvs = errs
+let vins = errs
 let derr = errs
 let wrong = errs
 let irefp = errs
@@ -72,9 +75,13 @@ while k lt 27
   let dv = (v(dh)[imid] gt vh) + (v(dl)[imid] gt vh) - 1
   let dideal = (vinv gt 0.615) + (vinv gt 0.465) - 1
   let vr = v(vres)[iend]
-  let errv = abs(vr - (0.54 + 2*(vinv - 0.54) - dv*0.3))*1e3
+  let serr = (vr - (0.54 + 2*(vinv - 0.54) - dv*0.3))*1e3
+  let errv = abs(serr)
   echo "point $&k vin $&vinv d $&dv vres $&vr err_mv $&errv"
   let errs[k - 1] = errv
+  let serrs[k - 1] = serr
+  let dvs[k - 1] = dv
+  let vins[k - 1] = vinv
   let derr[k - 1] = errv*(dv ne 0)
   let wrong[k - 1] = dv ne dideal
 
@@ -98,6 +105,23 @@ if written eq 0
 end
 
 let err_max_mv = vecmax(errs)
+
+* Offset
+* The signed error at zero step (VIN = VCM), interpolated between the points at 0.528 and
+* 0.552 V, both decided D = 0: mostly the top-plate switch's charge. It is printed only, and left
+* out, with a message, when those points are not there.
+let offset_ok = 0
+if (vins[12] lt 0.54) and (vins[13] gt 0.54)
+  if abs(dvs[12]) + abs(dvs[13]) eq 0
+    let offset_ok = 1
+  end
+end
+if offset_ok eq 1
+  let offset_mv = serrs[12] + (serrs[13] - serrs[12])*(0.54 - vins[12])/(vins[13] - vins[12])
+  print offset_mv
+else
+  echo "residue: the points either side of VCM are missing or not D = 0, no offset figure"
+end
 let err_d1_mv = vecmax(derr)
 let d_wrong = mean(wrong)*26
 let ifeed_refp_ua = vecmax(irefp)
