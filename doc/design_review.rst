@@ -148,17 +148,20 @@ extracted), and other runs give their command. A row that is not met stands in
    * - DR23
      - Threshold-edge points with an overdrive anywhere from 11 to 89 uV
      - Medium
-     - DR23_FIX
+     - Both thresholds bisected to 4.9 uV in the run and input history of the points, which
+       then sit 50 uV either side; the overdrive is printed
      - ``threshold_edge`` (rows threshold_edge_valid, threshold_edge_residue), CI
    * - DR24
      - The strobe waited for the P1E lead chain
      - Medium
-     - DR24_FIX
+     - STROBE is one inverter after P1E, and STROBE also opens the comparators' PMOS track
+       switches, so both open before either tail conducts
      - ``cmp_t``, ``threshold_edge`` and ``phasegen_t`` at every corner, CI
    * - DR25
      - The comparator block's validity row counted from an ideal strobe
      - Low
-     - DR25_FIX
+     - cmp_t takes strobe and track from the phase generator driven by CLK, counts validity
+       4 ns after CLK falls and prints the CLK-to-STROBE delay
      - ``cmp_t`` (row cmp_valid), CI
    * - DR26
      - About 95 pF of compensation and bias capacitance around 3 pF of signal
@@ -174,7 +177,8 @@ extracted), and other runs give their command. A row that is not met stands in
    * - DR28
      - Thin margins: model match, reset phase margin, noise
      - Medium
-     - DR28_FIX
+     - model_match 0.139 mV at tt (30 % margin); reset phase margin 57.2 deg at ff_hot (14 %)
+       and noise 139.7 uV (7 %) stay under 20 %, each with its attempts in the design notes
      - ``model`` (rows model_match, input_noise), ``p1_loop``, CI
    * - DR29
      - Checks written down as done that were not, tests that could not fail
