@@ -50,7 +50,7 @@ extracted), and other runs give their command. A row that is not met stands in
      - The doublet's spacing unbounded
      - Medium
      - Stage-2 loads cascoded, gm1 doubled, Cc1 and Cc2 set against A3 over corners and swing
-     - ``doublet`` (row doublet_tail), CI; pending where it misses
+     - ``doublet`` (row doublet_tail), CI; since DR26, Cc1 = A3 Ceq with A3 near 8
    * - DR6
      - Noise sized on the wrong capacitor
      - Medium
@@ -76,13 +76,14 @@ extracted), and other runs give their command. A row that is not met stands in
      - Medium
      - 24 mV grid clear of thresholds, dummy cycle, RELTOL 1e-5; points at the measured thresholds
      - ``threshold_edge`` (rows threshold_edge_residue, threshold_edge_valid), CI; the valid row
-       pending at the slow corners
+       met since DR24
    * - DR11
      - Residue misses at fast and hot corners and their crossings
      - High
      - DAC legs closed on the comparators' completion, so Cs's bottom plate no longer floats while
-       SUM is driven below ground; equal stage-2 loads; a separate, capacitor-held output-stage
-       bias line without series resistors
+       SUM is driven below ground; equal stage-2 loads; a separate output-stage bias line without
+       series resistors (since DR21 held by a MOS capacitor); top-plate dummy sized from the
+       switch's charge (2.85 um), the stage's offset printed by ``residue``
      - ``residue`` at every corner, CI; crossings in the design notes
    * - DR12
      - No operating point at ff, 1.08 V, -40 C
@@ -177,8 +178,8 @@ extracted), and other runs give their command. A row that is not met stands in
    * - DR28
      - Thin margins: model match, reset phase margin, noise
      - Medium
-     - model_match 0.139 mV at tt (30 % margin); reset phase margin 57.2 deg at ff_hot (14 %)
-       and noise 139.7 uV (7 %) stay under 20 %, each with its attempts in the design notes
+     - model_match 0.093 mV at tt (54 % margin); the reset phase margin (57.3 deg at ff_hot,
+       15 %) and the noise (139.7 uV, 7 %) stay under 20 %, with their attempts in the design notes
      - ``model`` (rows model_match, input_noise), ``p1_loop``, CI
    * - DR29
      - Checks written down as done that were not, tests that could not fail

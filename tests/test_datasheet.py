@@ -138,6 +138,12 @@ def test_area_missing_is_a_dash(tmp_path):
     assert area.startswith("– [") and "no ota.area_um2" in note(lines, area)
 
 
+def test_unmet_empty(tmp_path):
+    empty = tmp_path / "pending"
+    empty.write_text("# nothing open\n\n")
+    assert datasheet.unmet_table(str(empty)) == ["None: the pending list was empty."]
+
+
 def test_unmet_known():
     lines = datasheet.unmet_table(os.path.join(CASES, "sheet_pending"))
     assert lines[2:] == ["| mdac:spec:cmp_valid | own row: no figure at ss_cold |",

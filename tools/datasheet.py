@@ -396,6 +396,8 @@ def unmet_table(path=PENDING):
         if len(parts) != 2:
             raise BuildError(f"{path}: no reason given for {parts[0]}")
         lines.append(f"| {parts[0]} | {cell_text(parts[1].strip())} |")
+    if len(lines) == 2:
+        return ["None: the pending list was empty."]
     return lines
 
 

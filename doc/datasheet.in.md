@@ -91,7 +91,9 @@ for MOS devices, resistors and capacitors.
 
 The stage testbenches start from 0 V with the supply, references and bias ramped over 10 us, and
 hold P1 for 150 us before the measured cycles, because ngspice's operating-point search fails on
-the whole stage at several corners.
+the whole stage at several corners. The mismatch testbench's gain run holds P1 for 500 us, since
+with mismatch the op-amp's N keeper settles in up to about 400 us (design notes, section Op-amp and
+bias); at the nominal corners it is ready in 45 to 74 us (startup row).
 
 ## 4. Performance
 
@@ -148,7 +150,7 @@ kit's device generators by a Magic script, with a common-centroid input pair. Th
 the kit's DRC deck in full, which includes the latch-up rule that every part of an N+ area outside
 a well lies within 20 um of a substrate tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f
 and their kin on Metal2 to TopMetal2). The core passed them in `signoff run signoff/ota.toml` of
-the CI run of commit 46448d7, which ended SIGNOFF PASS. The specification also asks for these two
+the CI run of commit c761d9f, which ended SIGNOFF PASS. The specification also asks for these two
 rules to be measured by a script of the project's own. The project keeps no such script, because
 it writes no check that its sign-off tool makes, so the kit's deck alone covers them. The core's
 sign-off results are listed below.
@@ -244,7 +246,7 @@ self-checking bench.
 
 ## 9. Design review
 
-The findings of the design review (DR1 to DR20) and the two cases of the second review are
+The findings of the design review (DR1 to DR29) and the two cases of the second review are
 listed below with their severity, their fix and the testbench and run that cover them, as the
 Design review table gives them. "CI" there is the run named at the top of this datasheet's
 source tables, and the project's own rows in section 4 name the finding that each covers.
@@ -253,8 +255,8 @@ source tables, and the project's own rows in section 4 name the finding that eac
 
 ## 10. Unmet rows
 
-The items below were still unmet when this datasheet was generated, each with its reason as the
-project's pending list gives it. Figures quoted in a reason name the run they came from, which
-can be older than the run of this datasheet.
+The items that were still unmet when this datasheet was generated are listed below, each with
+its reason as the project's pending list gives it. Figures quoted in a reason name the run they
+came from, which can be older than the run of this datasheet.
 
 <!-- table:unmet -->

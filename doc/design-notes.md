@@ -173,8 +173,8 @@ kept, with Cc1 from 18.5 to 19.1 pF to rebalance the doublet (next note); (2) bo
 their current and width, for a higher pole at A: 61.2 deg, not kept; (3) Rf at 2.8, 3.0 and
 3.4 um: 62.8, 64.5 and 67.5 deg (with (4)), but the sampled op-amp noise rose by 4, 8 and
 21 uV; (4) output stage at 5/4 of its width and current: 64.2 deg for 5 uV more noise. The noise
-row is the tighter (next note), so only (1) was kept: extracted, 57.2 deg at ff_hot (commit of
-this note's sign-off run in the README).
+row is the tighter (next note), so only (1) was kept: extracted, 57.3 deg at ff_hot in the CI run of
+commit c761d9f.
 
 **Doublet terms that only the drawn core showed.** On the extracted core (`signoff sim
 signoff/mdac.toml doublet --corner C`, commit e4d553a) ff_cold read 48.7 uV: besides the 51 kHz
@@ -704,6 +704,22 @@ ranges allow. The op-amp rows ran on the extracted core with `signoff sim signof
 1.08 V, -40 C, best-case resistors and capacitors) and ff_wcs (ff, 1.32 V, 85 C, worst-case). The
 other blocks ran on their schematics the same way. Every figure below meets its row, so no
 crossing was kept as a row.
+
+The table below was made on the op-amp before it was resized (DR26). On the resized, drawn core
+(commit c761d9f) the op-amp benches were run again at the three voltage-temperature crossings
+with `signoff sim signoff/mdac.toml BENCH --corner C --at vdd=V`, and every row was met:
+
+| Bench, figure (limit) | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ff, -40 C, 1.08 V |
+|---|---|---|---|
+| opamp_ol, dc_gain_db (>= 75) | 99.2 | 91.4 | 96.8 |
+| opamp_ol, vd_span_uv (<= 60) | 6.6 | 16.8 | 8.9 |
+| p1_loop, p1_pm_deg (>= 50) | 72.1 | 53.1 | 57.9 |
+| loop, pm_deg (>= 50) | 88.7 | 76.9 | 79.6 |
+| startup, t_ready_us (<= 1000) | 59.3 | 52.3 | 41.5 |
+
+The comparator and phase-generator benches were run again at the same crossings after the strobe
+change and met their rows (section Comparators and ladder). The passive crossings (ss_bcs,
+ff_wcs) were not run again on the resized op-amp.
 
 | Bench, figure (limit) | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ff, -40 C, 1.08 V | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
