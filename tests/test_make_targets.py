@@ -58,12 +58,18 @@ def test_target_draws_the_layout_before_signoff(tree, target):
     assert draw < written < signoff
 
 
-def test_current_layout_is_not_drawn_again(tree, tmp_path):
+def copy_with_gds(tree, tmp_path):
+    """A copy of the tree with an empty, current GDS of the core in place."""
     copy = tmp_path / "bugle-mdac"
     shutil.copytree(tree, copy)
     gds = copy / layout_path()
     gds.parent.mkdir(parents=True)
     gds.write_bytes(b"")
+    return copy, gds
+
+
+def test_current_layout_is_not_drawn_again(tree, tmp_path):
+    copy, gds = copy_with_gds(tree, tmp_path)
     assert first(dry_run(copy, ["typ"]), "magic -dnull") is None
     source = copy / "layout" / "ota.tcl"
     later = gds.stat().st_mtime + 10
@@ -72,9 +78,5 @@ def test_current_layout_is_not_drawn_again(tree, tmp_path):
 
 
 def test_make_layout_always_draws(tree, tmp_path):
-    copy = tmp_path / "bugle-mdac"
-    shutil.copytree(tree, copy)
-    gds = copy / layout_path()
-    gds.parent.mkdir(parents=True)
-    gds.write_bytes(b"")
+    copy, _ = copy_with_gds(tree, tmp_path)
     assert first(dry_run(copy, ["layout"]), "magic -dnull") is not None
