@@ -2,7 +2,7 @@
 
 # Model records
 
-The model of the stage at typical, with its parameters from the model bench at tt in the CI run of commit 46448d7, was repeated
+The model of the stage at typical, with its parameters from the model bench at tt of commit 21f110b (make model), was repeated
 eight times into a 10-bit pipeline with an ideal two-bit flash. The long spectrum is a
 coherent sine of 16381 cycles in 65536 samples, and the linearity
 comes from the code density of a sine 0.3 % past full scale (2097152 samples).
@@ -13,9 +13,9 @@ The records are listed below with their bounds, a miss included.
 
 | Record | Figure | Bound | Met |
 |---|---|---|---|
-| SNDR, 65536 samples | 59.43 dB | >= 58 dB (stretch) | yes |
-| SFDR, 65536 samples | 88.43 dB | none | - |
-| ENOB | 9.58 bit | none | - |
-| DNL, largest | 0.037 LSB | < 1 LSB (no missing code) | yes |
-| INL, largest | 0.048 LSB | none | - |
+| SNDR, 65536 samples | 59.15 dB | >= 58 dB (stretch) | yes |
+| SFDR, 65536 samples | 93.50 dB | none | - |
+| ENOB | 9.53 bit | none | - |
+| DNL, largest | 0.007 LSB | < 1 LSB (no missing code) | yes |
+| INL, largest | 0.007 LSB | none | - |
 | Missing codes | 0 | 0 | yes |
