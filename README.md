@@ -177,7 +177,9 @@ time and 169 core-minutes of CPU time (`time`, user). That is inside the 30 minu
 the 150 core-minutes that a two-core machine needs to finish within CI's two hours: the 30
 mismatch samples take about 58 of them, the threshold-edge bench 26, the residue 21, the
 comparator bench 16 and the model 16. signoff/ota.toml and signoff/mdac.toml both ended SIGNOFF
-PASS.
+PASS. A second run on a fresh clone of 21f110b, whose changes from c761d9f are documents and
+tests only, gave the same figures and verdicts in 30 min 25 s and 176 core-minutes, with one
+`make model` running beside it on the same machine.
 
 Benches are plain ngspice decks in `benches/`, with the stage's fixture in
 `benches/fixtures/stage.sp`. The stage benches start from 0 V with the supply and bias ramped and
