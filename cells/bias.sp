@@ -18,7 +18,7 @@ XMpd VBP   VBP   VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 * VBO, output stage source
 * The diode is at the output source's length, so the pair is a mirror. The MOS capacitor keeps
 * the diode's noise, times the mirror's 36, out of the sampling band, and leaves the kick from
-* the output source's Cgd a 10 ns decay.
+* the output source's Cgd a decay of about 9 ns (the diode's 0.14 mS on 1.2 pF).
 XMod VBO   VBO   VDD VDD sg13_lv_pmos w=2u l=0.13u
 XMco VDD   VBO   VDD VDD sg13_lv_pmos w=10u l=10u ng=2   ; about 1.1 pF
 

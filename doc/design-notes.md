@@ -631,6 +631,16 @@ The table below gives the run times, one ngspice run at a time, on a shared 8-co
 The saving is about a quarter of a sample, since the fourteen decision cycles remain and cost
 about as much as the power-ups saved.
 
+**CI took 169 core-minutes (the CI run of c761d9f, target 150).** The wall time was 28 min 39 s on
+8 cores, but a two-core machine needs the CPU time under 150 minutes to finish within CI's two
+hours. By bench, from the run folders' times: mismatch 58, threshold_edge 26 (twice its earlier
+time, since its search now runs in the stage with its points, DR23), residue 21, cmp_t 16, model
+16, phasegen_t 12 core-minutes. Tried outside CI and not kept: reltol 1e-4 in the mismatch gain
+run (`signoff sim signoff/mdac.toml mc --corner ss_cold --samples 4`) moved a sample's gain error
+by 0.013 %, more than a tenth of the 0.1 % limit; a 20 or 50 ps step cap in cmp_t's long run
+(its deck run alone at tt) changed q_invalid from 0 to 6, so its figures depend on the 10 ps
+cap; a 2 mV threshold resolution in the mismatch search saves about 5 core-minutes only. Open.
+
 ## Model
 
 Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
