@@ -14,8 +14,9 @@ from bugle.worst import worst  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 VTH_HI, VTH_LO = 0.615, 0.465
-# The bracket reaches 4 mV past the 60 mV limit: a threshold outside it fails the sample.
-SPAN, RESOLUTION = 0.064, 0.001
+# The bracket reaches 4 mV past the 60 mV limit: a threshold outside it fails the sample. Six
+# decisions a threshold find it to 2 mV, a thirtieth of the limit.
+SPAN, RESOLUTION = 0.064, 0.002
 GAIN_POINTS = [0.25, 0.39, 0.69, 0.83]
 
 

@@ -6,6 +6,7 @@ import json
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 
 import numpy as np
@@ -197,14 +198,19 @@ def spectrum_file(path, words, cycles):
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     temp_c = float(os.environ["SIGNOFF_TEMP"])
+    # The whole stage's run and the comparators' run are the longest; each runs in an ngspice of
+    # its own beside the others, so that the bench's time is about that of the stage's run.
+    pool = ThreadPoolExecutor(max_workers=2)
     try:
         write_spiceinit(folder, os.environ["SIGNOFF_HEADER"])
+        stage_run = pool.submit(stage_points, folder)
+        cmp_run = pool.submit(thresholds, folder)
         vd_levels, vd_volts, gain = opamp_curve(folder)
         tau, slow_levels, slow_share = loop_terms(folder)
         cs, cf, csum = array_caps(folder)
-        off_hi, off_lo = thresholds(folder)
         vres_zero = zero_step_offset(folder)
-        points = stage_points(folder)
+        off_hi, off_lo = cmp_run.result()
+        points = stage_run.result()
 
         stage = Stage(cs_over_cf=cs / cf, beta=cf / csum, gain=gain,
                       vd_levels=vd_levels, vd_volts=vd_volts, tau=tau, t_amp=T_AMP,
@@ -227,7 +233,9 @@ def main():
         sndr = sndr_db(words, SINE_CYCLES)
         spectrum_file(os.path.join(folder, "model_spectrum.txt"), words, SINE_CYCLES)
     except (SpiceError, FitError, ModelError, RawError, OSError, ValueError, KeyError) as error:
+        pool.shutdown(cancel_futures=True)
         sys.exit(f"model: {error}, no figure")
+    pool.shutdown()
 
     for k, (vin_k, d_k, vres_k) in enumerate(points):
         print(f"match {k + 1} vin {vin_k:.4f} d {d_k:g} vres {vres_k:.7f} "
