@@ -124,8 +124,8 @@ needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="no n
                          ids=["hi_up_lo_down", "hi_down_lo_up"])
 def test_search_run_finds_both(tmp_path, hi, lo):
     found = search_run(tmp_path, hi, lo)
-    assert abs(found[0] - hi) <= 0.0005
-    assert abs(found[1] - lo) <= 0.0005
+    assert abs(found[0] - hi) <= mc.RESOLUTION / 2
+    assert abs(found[1] - lo) <= mc.RESOLUTION / 2
 
 
 @needs_ngspice
@@ -153,8 +153,10 @@ def figures(hi, lo):
 
 
 def test_figures_give_both_thresholds():
+    # 2 mV brackets on the grid of the centres: 0.601 to 0.603 V and 0.479 to 0.481 V
+    assert mc.RESOLUTION == 0.002
     found = mc.thresholds(figures(0.6013, 0.4791), (mc.VTH_HI, mc.VTH_LO))
-    assert found == pytest.approx([0.6015, 0.4795], abs=1e-9)
+    assert found == pytest.approx([0.602, 0.480], abs=1e-9)
 
 
 def test_levels_off_the_bisection_fail():
