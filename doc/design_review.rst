@@ -178,7 +178,7 @@ extracted), and other runs give their command. A row that is not met stands in
    * - DR28
      - Thin margins: model match, reset phase margin, noise
      - Medium
-     - model_match 0.093 mV at tt (54 % margin); the reset phase margin (57.3 deg at ff_hot,
+     - model_match 0.112 mV at tt (44 % margin); the reset phase margin (57.3 deg at ff_hot,
        15 %) and the noise (139.7 uV, 7 %) stay under 20 %, with their attempts in the design notes
      - ``model`` (rows model_match, input_noise), ``p1_loop``, CI
    * - DR29

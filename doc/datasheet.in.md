@@ -150,7 +150,7 @@ kit's device generators by a Magic script, with a common-centroid input pair. Th
 the kit's DRC deck in full, which includes the latch-up rule that every part of an N+ area outside
 a well lies within 20 um of a substrate tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f
 and their kin on Metal2 to TopMetal2). The core passed them in `signoff run signoff/ota.toml` of
-the CI run of commit c761d9f, which ended SIGNOFF PASS. The specification also asks for these two
+the CI run of commit 359fffa, which ended SIGNOFF PASS. The specification also asks for these two
 rules to be measured by a script of the project's own. The project keeps no such script, because
 it writes no check that its sign-off tool makes, so the kit's deck alone covers them. The core's
 sign-off results are listed below.

@@ -639,7 +639,41 @@ time, since its search now runs in the stage with its points, DR23), residue 21,
 run (`signoff sim signoff/mdac.toml mc --corner ss_cold --samples 4`) moved a sample's gain error
 by 0.013 %, more than a tenth of the 0.1 % limit; a 20 or 50 ps step cap in cmp_t's long run
 (its deck run alone at tt) changed q_invalid from 0 to 6, so its figures depend on the 10 ps
-cap; a 2 mV threshold resolution in the mismatch search saves about 5 core-minutes only. Open.
+cap; a 2 mV threshold resolution in the mismatch search saves about 5 core-minutes only.
+Fixed below.
+
+**Where a cycle's time went, and gear's error at reltol 1e-5.** In a gain run of the mismatch
+bench (sample 1 at ss_cold, on commit afdd3a8, its deck run alone) the power-up and 500 us hold
+took 11 s and the five cycles at reltol 1e-5 41 s; 3900 of the last four cycles' 4500 steps fell
+within 5 ns after a clock edge, where the logic, latches and switches move. KLU in place of Sparse
+saved 2 % (two samples). The gain run was repeated with other integration settings:
+
+| setting (reltol 1e-5 unless given)  | steps | CPU, s | gain errors, %    |
+|-------------------------------------|-------|--------|-------------------|
+| gear (the setting until now)        | 9033  | 55     | 0.0171, 0.0241    |
+| gear, reltol 3e-6                   | 12467 | 68     | 0.0193, 0.0228    |
+| gear, trtol 1                       | 15158 | 76     | 0.0204, 0.0218    |
+| trapezoidal                         | 6967  | 43     | 0.0206, 0.0191    |
+| trapezoidal, xmu 0.4                | 6940  | 39     | 0.0224, 0.0207    |
+| gear, reltol 1e-4                   | 4646  | 32     | 0.0008, 0.0192    |
+
+Gear's second-order formula damps the op-amp's settling tail, and at reltol 1e-5 it left the
+residue up to 24 uV short of the finer runs. The trapezoidal rule undamped rang in the capacitor
+currents: the residue bench at ff_cold read 0.128 uA of VREFN feed (limit 0.1 uA) for gear's
+0.0008 uA; with xmu 0.4 it read 0.0006 uA, and the residue 0.2988 mV for gear's 0.3014 mV, in
+187 s of CPU for gear's 239 s. Fix: `method=trap xmu=0.4` in the sign-off options for every
+bench. The CI run of 359fffa moved single mismatch samples' gain error by up to 0.0097 % against
+the CI run of c761d9f; sample 16's gain run, rerun alone from that run's folder, read 0.0221 % at
+reltol 1e-5 and 0.0222 % at 3e-6 with the new setting, and 0.0124, 0.0159 and 0.0184 % under
+gear at 1e-5, 3e-6 and 1e-6: the old figure was the unconverged one. The transistor residue at
+0.84 V now reads 19 uV higher at tt, and the model's match grew from 0.093 to 0.112 mV there (the
+model's parameters did not move): the model's gain stands about 130 ppm under the stage's, which
+the margin to 0.2 mV carries. Two more cuts: the mismatch search finds each threshold to 2 mV,
+a thirtieth of the limit, in six decisions, not seven; and the model bench starts its
+whole-stage run and its comparator run, its two longest, beside its other runs, which halves the
+input-noise fault's time at the end of CI. Result, the CI run of 359fffa: 20 min 26 s and
+140 core-minutes (target 30 minutes and 150), make test 1214 s, of which the stage's rows 994 s
+and its faults 201 s.
 
 ## Model
 
