@@ -7,11 +7,13 @@ CONFIG  := signoff/mdac.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
 
-# The drawn op-amp core, which every stage bench simulates extracted
-GDS            := build/layout/ota.gds
-LAYOUT_SOURCES := layout/ota.tcl layout/extblock.py cells/ota.sp
-MAGICRC        := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PY     ?= $(or $(PYTHON_EXE),python3)
+# Drawn blocks: layout/BLOCK.tcl draws the subcircuit of cells/BLOCK.sp into build/layout/BLOCK.gds,
+# and the stage benches simulate each extracted.
+DRAWN      := $(sort $(basename $(notdir $(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))))
+GDS        := build/layout/ota.gds
+GDS_ALL    := $(DRAWN:%=build/layout/%.gds)
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 
 # The specification's corners; the make names slow, typ and fast map onto three of them.
 CORNERS_ALL := tt ss_cold ss_hot ff_cold ff_hot
@@ -29,24 +31,24 @@ help:
 	@echo "make typ                      the whole stage on transistors at tt (residue, opamp_ol, loop, supply)"
 	@echo "make corners                  every bench at ss_cold, ss_hot, ff_cold, ff_hot"
 	@echo "make mc VDD=1.08 CORNER=slow  30 fixed-seed mismatch samples (CORNER: slow, typ or fast)"
-	@echo "make layout                   the op-amp core's GDS from layout/ota.tcl into build/layout"
+	@echo "make layout                   every drawn block's GDS from layout/BLOCK.tcl into build/layout"
 	@echo "make pex                      layout, extraction and the core's opamp_ol bench"
 	@echo "make test                     pytest, layout, signoff run on signoff/ota.toml and $(CONFIG), datasheet"
 	@echo "make model                    the model bench at tt, then its long records into doc/model_records.md"
 	@echo "make datasheet RUN=\"...\"      plots and build/doc/datasheet.md from build/signoff, naming the run"
 	@echo "                              (PLOTS=\"...\" for some plots only; make datasheet-commit copies to doc/)"
 
-typ: $(GDS)
+typ: $(GDS_ALL)
 	@for b in residue opamp_ol loop supply; do \
 	  echo "== $$b at tt"; $(SIM) $$b --corner tt || exit 1; done
 
-corners: $(GDS)
+corners: $(GDS_ALL)
 	@for c in ss_cold ss_hot ff_cold ff_hot; do for b in $(ROW_BENCHES) $(OWN_BENCHES); do \
 	  echo "== $$b at $$c"; $(SIM) $$b --corner $$c || exit 1; done; done
 
 VDD    ?= 1.08
 CORNER ?= slow
-mc: $(GDS)
+mc: $(GDS_ALL)
 	@case "$(CORNER)" in slow|typ|fast) ;; \
 	  *) echo "make mc: unknown CORNER '$(CORNER)'; valid: slow (ss_cold), typ (tt), fast (ff_hot)"; exit 2;; esac
 	@$(PYTHON) -c "import sys; v = float('$(VDD)'); sys.exit(0 if 1.08 <= v <= 1.32 else 1)" 2>/dev/null || \
@@ -62,32 +64,28 @@ pytest:
 signoff:
 	@rc=0; signoff run signoff/ota.toml || rc=1; signoff run $(CONFIG) || rc=1; exit $$rc
 
-# Op-amp core: GDS from layout/ota.tcl, with the rppd blocking layer that Magic leaves out.
-# A failed step leaves no GDS, so that the next run draws the core again.
-define draw_core
-	mkdir -p build/layout && rm -f build/layout/ota_magic.gds $(GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ota.tcl > build/layout/magic.log 2>&1 < /dev/null
-	@! grep -i 'error' build/layout/magic.log
-	$(KLAYOUT_PY) layout/extblock.py build/layout/ota_magic.gds $(GDS) || { rm -f $(GDS); exit 1; }
-endef
+# Each block's GDS, with the rppd blocking layer that Magic leaves out. A failed step leaves no
+# GDS, so that the next run draws the block again.
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py cells/%.sp
+	mkdir -p build/layout && rm -f build/layout/$*_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*_magic.log 2>&1 < /dev/null
+	@! grep -i 'error' build/layout/$*_magic.log
+	$(KLAYOUT_PY) layout/extblock.py build/layout/$*_magic.gds $@ || { rm -f $@; exit 1; }
 
-$(GDS): $(LAYOUT_SOURCES)
-	$(draw_core)
-
-# make layout draws the core even when the GDS looks current, because the planted layout
-# fault patches layout/ota.tcl and rebuilds through it.
+# make layout draws every block even when its GDS looks current, because the planted layout
+# faults patch the scripts and rebuild through them.
 layout:
-	$(draw_core)
+	@for b in $(DRAWN); do $(MAKE) --no-print-directory -B build/layout/$$b.gds || exit 1; done
 
 # Extraction, the core's bench and the stage's residue on the extracted core
-pex: $(GDS)
+pex: $(GDS_ALL)
 	signoff extract signoff/ota.toml ota
 	signoff sim signoff/ota.toml opamp_ol --corner tt
 	$(SIM) residue --corner tt
 
 # Model records: the model bench at tt, then the long records from its parameters
 MODEL_RUN := build/signoff/mdac.sim.model/spec/model/tt
-model: $(GDS)
+model: $(GDS_ALL)
 	$(SIM) model --corner tt
 	$(PYTHON) tools/model_records.py $(MODEL_RUN)/model_params.json \
 	  "the model bench at tt of commit $(shell git describe --always --dirty) (make model)" doc/model_records.md
