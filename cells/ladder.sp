@@ -22,8 +22,4 @@ XR8 N5     VRLN   VSS rppd w=3u l=10.5u
 XCh VTH_HI VSS cap_cmim w=18u l=18u
 XCl VTH_LO VSS cap_cmim w=18u l=18u
 
-* Wire loads until drawn
-* Estimated route length x 0.1 fF/um (Metal2 over field, fringe included)
-Cw_vthh VTH_HI VSS 2f  ; 20 um, tap to its capacitor
-Cw_vthl VTH_LO VSS 2f  ; 20 um
 .ends ladder
