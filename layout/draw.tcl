@@ -81,3 +81,23 @@ proc gate_via {x y} {
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
+
+# ------------------------------------------------------------------------------------------
+# Abstract
+# ------------------------------------------------------------------------------------------
+# LEF of the edit cell with every shape hidden under obstructions, and TopMetal2 obstructed
+# over each MIM capacitor so that a router's grid keeps off the plates. Call it after the GDS
+# is written: the obstruction is meant for the abstract alone. The kit locks the layer.
+proc write_abstract {cell path} {
+    tech unlock obsm7
+    foreach inst [cellname list childinst $cell] {
+        if {![string match cap_cmim* [instance list celldef $inst]]} continue
+        select clear
+        select cell $inst
+        lassign [select bbox] x1 y1 x2 y2
+        rect obsm7 $x1 $y1 $x2 $y2
+    }
+    select clear
+    tech revert
+    lef write $path -hide
+}

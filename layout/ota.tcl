@@ -536,4 +536,5 @@ foreach net $ports {
 }
 
 gds write $out/ota_magic.gds
+write_abstract ota $out/ota.lef
 quit -noprompt
