@@ -64,6 +64,7 @@ load ladder
 getcell $cell child 0 0 parent 0um 0um
 identify row
 
+# The generator's unit pitch, head contacts and ring, as it draws them
 set pitch  [expr {$unit_w + 0.48}]
 set head_y [expr {$unit_l / 2 + 0.24}]
 set ring_y [expr {$gy2 - 0.08}]
@@ -121,7 +122,6 @@ set cap_half  [expr {$tap_w / 2 + $surround}]
 set stack_y   [snap [expr {$gy2 + 0.18 + 1.4}]]
 set plate_y1  [expr {$stack_y + 0.41 + 0.8}]
 set cap_y     [expr {$plate_y1 + $tap_l / 2 + $surround}]
-set plate_y2  [expr {$cap_y + $tap_l / 2 + $surround}]
 
 set ordered {}
 foreach {net name} $taps {
@@ -144,6 +144,7 @@ foreach entry $ordered {
     incr k
 }
 
+# Bottom plates to the ring
 set joint_x [expr {$cap_gap / 2 + 1.0}]
 rect m5 [expr {-$joint_x}] $plate_y1 $joint_x [expr {$plate_y1 + 1.0}]
 rect m1 -0.3 $ring_y 0.3 [expr {$plate_y1 + 0.5}]
