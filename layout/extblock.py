@@ -3,8 +3,9 @@
 # extblock.py: EXTBlock over rppd bodies in Magic's GDS
 # ----------------------------------------------------------------------------
 # Magic leaves EXTBlock (111/0) out of rppd; the layer is drawn here as the
-# kit's rule asks, over the whole resistor poly grown by 0.18 um. Gaps narrower than the
-# layer's 0.31 um spacing, as between the units of one generator row, are filled.
+# kit's rule asks, over the whole resistor poly grown by 0.18 um. Gaps under
+# the layer's 0.31 um spacing, as between the units of one generator row, are
+# filled.
 import sys
 
 import klayout.db as db
