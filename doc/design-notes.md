@@ -296,6 +296,56 @@ pSD rules in the keeper rows. For C21 onto E, 0.24 fF is XMx's own gate heads an
 its drain strip. With the gate strap erased the routing's share was 0.106 fF. A VSS shield on
 Metal5 over C21's trunk between Cc2 and Ce took it only to 0.318 fF, and it was not kept.
 
+The core's LEF abstract (`build/layout/ota.lef`) is written by the script after its GDS, through
+`write_abstract` in `layout/draw.tcl`. Magic's `lef write -hide` puts every shape under an
+obstruction, and the helper adds a TopMetal2 obstruction over each MIM capacitor, so that a
+router's grid keeps off the plates. `signoff run signoff/ota.toml` at e6f532f ends SIGNOFF PASS,
+with the lef check's 9 pins and no metal outside a PIN or OBS, and the plate-swap fault caught by
+LVS. Its dc_gain row reads 95.27, 97.52, 92.25, 97.90 and 92.34 dB at tt, ss_cold, ss_hot,
+ff_cold and ff_hot.
+
+## Layout
+
+**Threshold ladder (`layout/ladder.tcl`).** The eight units and a dummy at each end are one row
+of the kit's rppd generator (`nx 10`, `bar 0`), all in the same orientation inside one
+substrate ring, with current flowing down in every unit. Each unit and dummy carries the same
+Metal3 bar over its two heads. One Metal3 riser stands in each of the nine gaps beside the
+units, from a unit's lower head to the next unit's upper head. The gap left of the first unit
+carries VRLP and the gap right of the last carries VRLN, so every unit has a riser on both sides
+and the same contacts. Both ends of each dummy are tied to the ring, and LVS drops the two as
+shorted devices. The two 0.5 pF capacitors stand side by side above the row, mirrored about its
+centre. Each tap's riser climbs 2.3 um out of the row to a via stack under its own capacitor.
+The bottom plates join on Metal5 and meet the ring through one stack at the centre line. VRLP
+and VRLN leave the row at its lower edge, the taps above it, and VSS is labelled on the ring.
+
+The script reads the chain, the taps and the sizes from `cells/ladder.sp`, which lost its two 2
+fF wire-load estimates. `signoff run signoff/ladder.toml` at e6f532f ends SIGNOFF PASS. It found
+no DRC error in the kit's deck, LVS matched, the lef check found 5 pins and no metal outside a PIN
+or OBS, the area (ladder.area_um2) is 1,444 um2, and the wiring (ladder.wiring_fF) is 69.6 fF. Of
+that, 8.2 fF sits on each tap, from `signoff extract signoff/ladder.toml ladder`. The following
+table gives the row tap_error (bench `benches/ladder_tap.sp`, limit 2 mV) at each corner from the
+same run.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ladder_tap.tap_err_mv | 0.000130 | 0.000130 | 0.000131 | 0.000130 | 0.000130 |
+
+The row sees neither mismatch nor wire resistance, since the block is extracted for capacitance
+only. It checks the drawn ratio and the model's voltage dependence, and the matching that the
+layout buys shows up only in mismatch samples, which were not run on the drawn ladder.
+
+**EXTBlock spacing (EXTB.b, 9 errors).** `layout/extblock.py` grew each resistor's EXTBlock by
+0.18 um, which left 0.12 um between units that the generator spaces 0.48 um apart, against the
+layer's 0.31 um. Fix: the script now fills gaps under 0.31 um, which makes one block over the
+row and leaves the core's single resistor as it was.
+
+**The tap row failed for want of a supply.** The sign-off refuses a row whose deck never uses
+{vdd}. The ladder has no supply, so the row says so in its reason.
+
+**The TopMetal2 obstruction was not written.** Magic paints nothing on its obstruction layers
+while the kit keeps them locked, and gives no message. Fix: `write_abstract` unlocks obsm7 before
+painting. It paints after the GDS is written, so the GDS carries no obstruction.
+
 ## Capacitor array, switches and phases
 
 **VIN switches 1093 ohm at ss_cold (budget 1 kohm).** Sized from a single-finger sweep at
