@@ -59,12 +59,16 @@ def test_target_draws_the_layout_before_signoff(tree, target):
 
 
 def copy_with_gds(tree, tmp_path):
-    """A copy of the tree with an empty, current GDS of the core in place."""
+    """A copy of the tree with an empty, current GDS of every drawn block in place; the core's
+    is returned."""
     copy = tmp_path / "bugle-mdac"
     shutil.copytree(tree, copy)
+    (copy / "build" / "layout").mkdir(parents=True)
+    for script in (copy / "layout").glob("*.tcl"):
+        if script.stem != "draw":
+            (copy / "build" / "layout" / f"{script.stem}.gds").write_bytes(b"")
     gds = copy / layout_path()
-    gds.parent.mkdir(parents=True)
-    gds.write_bytes(b"")
+    assert gds.exists()
     return copy, gds
 
 
