@@ -60,9 +60,10 @@ test: pytest layout signoff datasheet
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run, whatever the first one's verdict.
+# Every drawn block's configuration, then the stage's; all run, whatever one's verdict.
+BLOCK_CONFIGS := $(wildcard $(DRAWN:%=signoff/%.toml))
 signoff:
-	@rc=0; signoff run signoff/ota.toml || rc=1; signoff run $(CONFIG) || rc=1; exit $$rc
+	@rc=0; for c in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$c || rc=1; done; exit $$rc
 
 # Each block's GDS, with the rppd blocking layer that Magic leaves out. A failed step leaves no
 # GDS, so that the next run draws the block again.
