@@ -97,7 +97,7 @@ model: $(GDS_ALL)
 RUN   ?= the sign-off run in build/signoff of this clone at commit $(shell git describe --always --dirty)
 PLOTS ?= residue_transfer residue_error loop_gain settle_step mismatch model_spectrum layout
 
-SIGNED := build/signoff/mdac/report.json build/signoff/ota/report.json
+SIGNED := build/signoff/mdac/report.json $(patsubst signoff/%.toml,build/signoff/%/report.json,$(BLOCK_CONFIGS))
 $(SIGNED):
 	$(MAKE) layout signoff
 

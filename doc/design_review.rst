@@ -10,11 +10,11 @@ Design review table
 1. Findings
 -----------
 
-The table below holds every finding of the design review (DR1 to DR29) and the two cases of the
-second review. Severity is high where the finding breaks a row of the specification, medium where
-it breaks an own row or a margin, and low where it affects a figure that no row judges. Figures
-name their run: "CI" is the sign-off run that the README's table of results names (op-amp core
-extracted), and other runs give their command. A row that is not met stands in
+The table below holds every finding of the design review (DR1 to DR29), the two cases of the second
+review, and each drawn block's findings. Severity is high where the finding breaks a row of the
+specification, medium where it breaks an own row or a margin, and low where it affects a figure that
+no row judges. Figures name their run: "CI" is the sign-off run that the README's table of results
+names (drawn blocks extracted), and other runs give their command. A row that is not met stands in
 ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -199,6 +199,13 @@ extracted), and other runs give their command. A row that is not met stands in
      - High
      - Comparators track VIN on capacitors during P1E and decide on the held values
      - ``case2_release`` (row decision_on_held_vin), CI
+   * - Ladder layout
+     - Drawn ladder: EXTBlock between neighbouring units 0.12 um wide (EXTB.b, nine errors), and
+       Magic drew no TopMetal2 obstruction in the LEF (a locked layer of the kit)
+     - Medium
+     - ``layout/extblock.py`` fills EXTBlock gaps under 0.31 um; the LEF writer unlocks the
+       obstruction layer and obstructs TopMetal2 over every MIM capacitor
+     - ``signoff run signoff/ladder.toml`` (drc, lef, row tap_error), CI
 
 2. Notes
 --------

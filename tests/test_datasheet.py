@@ -119,12 +119,27 @@ def test_currents_known():
 
 
 def test_area_known():
-    lines = datasheet.area_table(CONFIG, os.path.join(BUILD, "ota"))
+    lines = datasheet.area_table(CONFIG, BUILD)
     assert row(lines, "Op-amp core area")[1] == "74945 um2 (0.0749 mm2)"
-    assert row(lines, "LVS against cells/ota.sp")[1] == "33 devices and 9 ports match (pass)"
-    extraction = row(lines, "Extraction (capacitance only)")[1]
+    assert row(lines, "Op-amp core: LVS against cells/ota.sp")[1] == "33 devices and 9 ports match (pass)"
+    extraction = row(lines, "Op-amp core: Extraction (capacitance only)")[1]
     assert extraction.startswith("– [") and "no pex result" in note(lines, extraction)
     assert row(lines, "Blocks not drawn")[1] == "ladder"
+
+
+def test_area_of_two_drawn_blocks():
+    # The core's ratio, 74945 um2 over cells/ota.sp's device area, carries the undrawn blocks;
+    # the stage is both drawn areas plus that estimate.
+    config = dict(CONFIG, cell=CONFIG["cell"] + [{"name": "ladder", "layout": "x.gds"}],
+                  library={"cells": ["ota", "ladder", "cmp_n"]})
+    lines = datasheet.area_table(config, BUILD)
+    assert row(lines, "Threshold ladder area")[1] == "1444 um2 (0.0014 mm2)"
+    assert row(lines, "Threshold ladder: sign-off")[1] == "PASS"
+    assert row(lines, "Blocks not drawn")[1] == "cmp_n"
+    factor = 74945.12 / datasheet.device_area(os.path.join(ROOT, "cells", "ota.sp"))
+    rest = factor * datasheet.device_area(os.path.join(ROOT, "cells", "cmp_n.sp"))
+    stage = row(lines, "Stage, estimate")[1]
+    assert stage.startswith(f"{74945.12 + 1444 + rest:.0f} um2")
 
 
 def test_area_missing_is_a_dash(tmp_path):
@@ -133,9 +148,11 @@ def test_area_missing_is_a_dash(tmp_path):
     report = json.loads(path.read_text())
     del report["figures"]["ota.area_um2"]
     path.write_text(json.dumps(report))
-    lines = datasheet.area_table(CONFIG, str(tmp_path / "ota"))
+    lines = datasheet.area_table(CONFIG, str(tmp_path))
     area = row(lines, "Op-amp core area")[1]
     assert area.startswith("– [") and "no ota.area_um2" in note(lines, area)
+    estimate = row(lines, "Blocks not drawn, estimate")[1]
+    assert estimate.startswith("– [") and "No estimate" in note(lines, estimate)
 
 
 def test_unmet_empty(tmp_path):

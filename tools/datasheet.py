@@ -272,47 +272,66 @@ def device_area(path):
     return total
 
 
-def area_table(stage_config, core_dir):
-    report = read_report(core_dir)
-    notes = Notes()
-    area = report["figures"].get("ota.area_um2")
+BLOCK_NAMES = {"ota": "Op-amp core", "capdac": "Capacitor array", "cmp_n": "Upper comparator",
+               "cmp_p": "Lower comparator", "ladder": "Threshold ladder"}
+
+
+def block_area_rows(block, block_dir, notes):
+    """Area, DRC, LVS, extraction and verdict of one drawn block, from its own sign-off."""
+    report = read_report(block_dir)
+    label = BLOCK_NAMES.get(block, block)
+    area = report["figures"].get(f"{block}.area_um2")
     if isinstance(area, (int, float)) and math.isfinite(area):
         area_text = f"{area:.0f} um2 ({area * 1e-6:.4f} mm2)"
     else:
-        area_text = notes.dash("The core's sign-off report holds no ota.area_um2.")
-    lines = ["| Item | Result | Source |", "|---|---|---|",
-             f"| Op-amp core area | {area_text} | drawn layout, `ota.area_um2` |"]
-    for check, what in (("drc", "DRC, the kit's deck in full"), ("lvs", "LVS against cells/ota.sp"),
+        area, area_text = None, notes.dash(f"The {block} sign-off report holds no {block}.area_um2.")
+    lines = [f"| {label} area | {area_text} | drawn layout, `{block}.area_um2` |"]
+    for check, what in (("drc", "DRC, the kit's deck in full"), ("lvs", f"LVS against cells/{block}.sp"),
                         ("pex", "Extraction (capacitance only)")):
         items = report["checks"].get(check, {}).get("items", [])
         if items:
             text = "; ".join(f"{cell_text(i.get('text', ''))} ({i.get('status', '?')})"
                              for i in items)
         else:
-            text = notes.dash(f"The core's sign-off report holds no {check} result.")
-        lines.append(f"| {what} | {text} | sign-off of the core |")
-    verdict = report["verdict"] or notes.dash("The core's sign-off report holds no verdict.")
-    lines.append(f"| Sign-off of the core | {verdict} | report of the core's configuration |")
-    drawn = {c["name"] for c in stage_config.get("cell", []) if c.get("layout")}
-    undrawn = [c for c in stage_config.get("library", {}).get("cells", []) if c not in drawn]
+            text = notes.dash(f"The {block} sign-off report holds no {check} result.")
+        lines.append(f"| {label}: {what} | {text} | sign-off of {block} |")
+    verdict = report["verdict"] or notes.dash(f"The {block} sign-off report holds no verdict.")
+    lines.append(f"| {label}: sign-off | {verdict} | report of signoff/{block}.toml |")
+    return area, lines
+
+
+def area_table(stage_config, build_dir):
+    """Each drawn block's area and checks from its own sign-off, and an estimate for the rest
+    from the op-amp core's ratio of drawn area to device area."""
+    notes = Notes()
+    library = stage_config.get("library", {}).get("cells", [])
+    drawn = [c["name"] for c in stage_config.get("cell", []) if c.get("layout")]
+    undrawn = [c for c in library if c not in drawn]
+    lines = ["| Item | Result | Source |", "|---|---|---|"]
+    areas = {}
+    for block in drawn:
+        area, rows = block_area_rows(block, os.path.join(build_dir, block), notes)
+        areas[block] = area
+        lines += rows
     lines.append(f"| Blocks not drawn | {', '.join(undrawn) or 'none'} | schematics with "
                  "estimated wire loads |")
-    if isinstance(area, (int, float)) and math.isfinite(area) and len(drawn) == 1:
-        core = drawn.pop()
-        core_devices = device_area(os.path.join(ROOT, "cells", f"{core}.sp"))
-        factor = area / core_devices
+    core = areas.get("ota")
+    if core is not None and all(a is not None for a in areas.values()):
+        core_devices = device_area(os.path.join(ROOT, "cells", "ota.sp"))
+        factor = core / core_devices
         blocks = {c: device_area(os.path.join(ROOT, "cells", f"{c}.sp")) for c in undrawn}
         rest = factor * sum(blocks.values())
+        total = sum(areas.values())
         lines.append(f"| Core's area over its device area | {factor:.2f} | drawn layout against "
-                     f"cells/{core}.sp ({core_devices:.0f} um2 of devices) |")
+                     f"cells/ota.sp ({core_devices:.0f} um2 of devices) |")
         lines.append(f"| Blocks not drawn, estimate | {rest:.0f} um2: "
                      + ", ".join(f"{c} {factor * a:.0f}" for c, a in blocks.items())
                      + " | device area of each schematic times the core's ratio, an estimate |")
-        lines.append(f"| Stage, estimate | {area + rest:.0f} um2 ({(area + rest) * 1e-6:.3f} mm2) "
-                     "| core drawn, the rest estimated |")
+        lines.append(f"| Stage, estimate | {total + rest:.0f} um2 ({(total + rest) * 1e-6:.3f} mm2) "
+                     f"| {', '.join(drawn)} drawn, the rest estimated |")
     else:
         lines.append("| Blocks not drawn, estimate | " + notes.dash(
-            "No estimate: it needs the core's area and exactly one drawn block.") + " | |")
+            "No estimate: it needs the drawn op-amp core's area and every drawn block's.") + " | |")
     return lines + notes.lines()
 
 
@@ -462,7 +481,7 @@ def build(build_dir, template, out, run):
               "core_rows": lambda: rows_table(core, core_dir),
               "corners": lambda: corners_table(stage),
               "currents": lambda: currents_table(stage, stage_dir),
-              "area": lambda: area_table(stage, core_dir),
+              "area": lambda: area_table(stage, build_dir),
               "model": lambda: model_table(stage, stage_dir),
               "review": review_table,
               "unmet": unmet_table}

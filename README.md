@@ -28,7 +28,9 @@ datasheet is `doc/datasheet.md`.
 Blocks, one file each in `cells/`: `ota.sp` (the op-amp; its note is `doc/opamp.md`),
 `bias.sp`, `capdac.sp` (array, switches, DAC and decoder), `cmp_n.sp`, `cmp_p.sp`, `ladder.sp`,
 `phasegen.sp`, and `mdac.sp` (the stage: wiring, and the estimated wire loads of the blocks that
-are not drawn). The op-amp core's layout is made by `layout/ota.tcl` (`make layout`).
+are not drawn). The drawn blocks' layouts are made by `layout/ota.tcl` (the op-amp core) and
+`layout/ladder.tcl` (the threshold ladder), with the helpers they share in `layout/draw.tcl`
+(`make layout`).
 
 The model is `bugle/model.py` (numpy), with its command bench `benches/model.py` and the block
 decks in `benches/model/`. The digital error correction is `rtl/dec.sv`, with its Icarus
@@ -38,22 +40,29 @@ in `flow/` (command bench `benches/flow.py`). The model's long records are in
 `doc/model_records.md`. The model needs no scipy, which the
 specification names beside numpy, so scipy is not installed.
 
-## Op-amp core layout
+## Layout
 
-The core (`cells/ota.sp`, with Cc1, Cc2, Rf and the keeper's capacitor) is drawn from the kit's
-device generators by `layout/ota.tcl`. Its area from signoff (ota.area_um2) is 26863 um2, held
-under 30,000 um2 by a goal of the project's own in `signoff/ota.toml`. The op-amp and bias
-blocks carry 24.7 pF of MIM (Cc1 19.1 pF, Cc2 1.84 pF, the keeper's 3.8 pF) and one 1.1 pF MOS
-capacitor on VBO. The sign-off's DRC runs the kit's deck in full, which includes the latch-up tie
-distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f and their kin on Metal2 to
-TopMetal2). In `signoff run signoff/ota.toml` of the CI run of commit 359fffa (SIGNOFF PASS) it
-reported no violation on the core, and LVS matched. The specification also asks for LU.b and the
-wide-metal spacing to be measured by a script of the project's own. The project keeps no such
-script, because it writes no check that its sign-off tool makes, so the kit's deck alone covers
-these two rules. The bias block, the capacitor array, the comparators, the ladder and the phase
-generator are not drawn and carry estimated wire loads.
+The op-amp core (`cells/ota.sp`, with Cc1, Cc2, Rf and the keeper's capacitor) and the threshold
+ladder (`cells/ladder.sp`) are drawn from the kit's device generators by `layout/ota.tcl` and
+`layout/ladder.tcl`. Each has a sign-off configuration of its own (`signoff/ota.toml`,
+`signoff/ladder.toml`: DRC, LVS, extraction, area, a LEF abstract and one row on the block alone),
+and the stage simulates both extracted. The core's area from signoff (ota.area_um2) is 26863 um2,
+held under 30,000 um2 by a goal of the project's own in `signoff/ota.toml`; the ladder's is
+1444 um2, its eight units and two end dummies in one row with the two tap capacitors beside it.
+The op-amp and bias blocks carry 24.7 pF of MIM (Cc1 19.1 pF, Cc2 1.84 pF, the keeper's 3.8 pF)
+and one 1.1 pF MOS capacitor on VBO. The sign-off's DRC runs the kit's deck in full, which
+includes the latch-up tie distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f and their
+kin on Metal2 to TopMetal2). In `signoff run signoff/ota.toml` and `signoff run
+signoff/ladder.toml` of the CI run of commit LANDCOMMIT (both SIGNOFF PASS) it reported no
+violation on either block, LVS matched, and the LEF check passed. The specification also asks for
+LU.b and the wide-metal spacing to be measured by a script of the project's own. The project
+keeps no such script, because it writes no check that its sign-off tool makes, so the kit's deck
+alone covers these two rules. The bias block, the capacitor array, the comparators and the phase
+generator are not drawn yet and carry estimated wire loads.
 
 ![Op-amp core layout](doc/ota_layout.png)
+
+![Threshold ladder layout](doc/ladder_layout.png)
 
 ## Results
 
@@ -138,16 +147,19 @@ under 2 pF.
 The project needs `signoff` (the sign-off tool on this machine's PATH), with ngspice 45, Magic,
 KLayout and its Python module (`$PYTHON_EXE`), Icarus Verilog (iverilog, vvp), Yosys, OpenROAD
 and OpenROAD-flow-scripts (`$FLOW_HOME`), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 or
-later and make; `.ci/run` puts numpy, matplotlib and pytest in a venv. `signoff run signoff/ota.toml` judges the drawn op-amp core alone (DRC, LVS,
-extraction, area and its DC gain at every corner, extracted). `signoff run signoff/mdac.toml`
-judges every row of the specification (the locked `signoff/mdac.limits.toml`) and the project's
-own rows at every corner, with the op-amp core extracted. The last line of each run is its
+later and make; `.ci/run` puts numpy, matplotlib and pytest in a venv. `signoff run
+signoff/ota.toml` judges the drawn op-amp core alone (DRC, LVS, extraction, area, LEF and its DC
+gain at every corner, extracted), and `signoff run signoff/ladder.toml` the drawn ladder alone
+(the same checks and its DC tap error). `signoff run signoff/mdac.toml` judges every row of the
+specification (the locked `signoff/mdac.limits.toml`) and the project's own rows at every
+corner, with the op-amp core and the ladder extracted. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. The stage is not signed off.
 
 ## Use
 
-    make test      pytest, make layout, signoff run on signoff/ota.toml and signoff/mdac.toml,
+    make test      pytest, make layout, signoff run on each drawn block's configuration
+                   (signoff/ladder.toml, signoff/ota.toml) and on signoff/mdac.toml,
                    then the datasheet and its plots from that run into build/doc
 
 Other targets:
@@ -156,7 +168,7 @@ Other targets:
     make corners                  every bench at ss_cold, ss_hot, ff_cold and ff_hot
     make mc VDD=1.08 CORNER=slow  30 fixed-seed mismatch samples (CORNER: slow = ss_cold,
                                   typ = tt, fast = ff_hot; VDD within 1.08 ... 1.32 V)
-    make layout                   the op-amp core's GDS in build/layout
+    make layout                   every drawn block's GDS in build/layout
     make pex                      layout, extraction, the core's opamp_ol and the stage's residue
     make model                    the model bench at tt, then its long records (a 65536-sample
                                   spectrum, code-density linearity) into doc/model_records.md
@@ -164,9 +176,9 @@ Other targets:
                                   by make layout signoff first where it is missing), naming
                                   the run; make datasheet-commit copies them into doc/
 
-Every target that simulates first draws the op-amp core into `build/layout/ota.gds` when that
-file is missing or older than `layout/ota.tcl`, `layout/extblock.py` or `cells/ota.sp`, and
-`make layout` draws it again in any case. `tests/test_make_targets.py` checks that order in the
+Every target that simulates first draws each block into `build/layout/BLOCK.gds` when that file
+is missing or older than `layout/BLOCK.tcl`, `layout/draw.tcl`, `layout/extblock.py` or
+`cells/BLOCK.sp`, and `make layout` draws them again in any case. `tests/test_make_targets.py` checks that order in the
 output of `make -n` in a copy of the tree without `build/`.
 
 `.ci/run` stops at once when `FLOW_HOME` is unset or holds no OpenROAD flow, or when `PDK_ROOT`

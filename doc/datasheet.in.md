@@ -145,19 +145,25 @@ or a sensor of many column groups loads its reference buffers with these current
 
 ## 6. Area and layout
 
-The op-amp core (the op-amp with Cc1, Cc2, Rf and the keeper's capacitor) is drawn from the
-kit's device generators by a Magic script, with a common-centroid input pair. The sign-off runs
-the kit's DRC deck in full, which includes the latch-up rule that every part of an N+ area outside
-a well lies within 20 um of a substrate tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f
-and their kin on Metal2 to TopMetal2). The core passed them in `signoff run signoff/ota.toml` of
-the CI run of commit 359fffa, which ended SIGNOFF PASS. The specification also asks for these two
-rules to be measured by a script of the project's own. The project keeps no such script, because
-it writes no check that its sign-off tool makes, so the kit's deck alone covers them. The core's
-sign-off results are listed below.
+The op-amp core (the op-amp with Cc1, Cc2, Rf and the keeper's capacitor) and the threshold
+ladder are drawn from the kit's device generators by Magic scripts. The core has a
+common-centroid input pair; the ladder has its eight units and two end dummies in one row, with
+the two tap capacitors beside it. The sign-off runs the kit's DRC deck in full, which includes
+the latch-up rule that every part of an N+ area outside a well lies within 20 um of a substrate
+tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f and their kin on Metal2 to TopMetal2).
+Both blocks passed them in `signoff run signoff/ota.toml` and `signoff run signoff/ladder.toml`
+of the CI run of commit LANDCOMMIT, which both ended SIGNOFF PASS. The specification also asks
+for these two rules to be measured by a script of the project's own. The project keeps no such
+script, because it writes no check that its sign-off tool makes, so the kit's deck alone covers
+them. Each drawn block's sign-off results are listed below.
 
 <!-- table:area -->
 
 <!-- figure:layout Op-amp core layout -->
+
+![Threshold ladder layout](ladder_layout.png)
+
+*Threshold ladder layout, from the GDS of `layout/ladder.tcl` (tools/layout_png.py).*
 
 The blocks that are not drawn carry estimated wire loads (route length times 0.1 fF/um) in their
 schematics. Their area in the table is an estimate: each block's device area (MOS gates with
