@@ -41,21 +41,22 @@ def limit(spec):
 
 
 def drawn_benches():
-    """Benches that simulate a drawn cell: their deck instantiates it or includes the stage,
-    or their command lists it."""
+    """Each bench that simulates a drawn cell, with those cells: its deck instantiates them or
+    includes the stage (every drawn cell), or its command lists them."""
     with open("signoff/mdac.toml", "rb") as f:
         config = tomllib.load(f)
-    drawn = {c["name"] for c in config.get("cell", []) if c.get("layout")}
-    benches = set()
+    drawn = [c["name"] for c in config.get("cell", []) if c.get("layout")]
+    benches = {}
     for bench in config.get("bench", []):
-        if any(cell in drawn for cell in bench.get("cell", [])):
-            benches.add(bench["name"])
-        elif "deck" in bench:
+        if "deck" in bench:
             with open(bench["deck"]) as f:
                 text = f.read()
-            if "mdac.sp" in text or any(re.search(rf"^X\S*\s.*\s{cell}\s*$", text, re.M | re.I)
-                                        for cell in drawn):
-                benches.add(bench["name"])
+            cells = [cell for cell in drawn if "mdac.sp" in text
+                     or re.search(rf"^X\S*\s.*\s{cell}\s*$", text, re.M | re.I)]
+        else:
+            cells = [cell for cell in drawn if cell in bench.get("cell", [])]
+        if cells:
+            benches[bench["name"]] = cells
     return benches
 
 
@@ -84,7 +85,7 @@ def main(values_path, run_name):
             if bench in FIXED_TAGS:
                 netlist[r["row"]] = TAG_TEXT[FIXED_TAGS[bench]]
             elif r["netlist"] == "schematic" and bench in drawn:
-                netlist[r["row"]] = "extracted op-amp core"
+                netlist[r["row"]] = "extracted " + ", ".join(drawn[bench])
     print("| row | figure | " + " | ".join(CORNERS) + " | limit | netlist |")
     print("|---|---|" + "---|" * (len(CORNERS) + 2))
     for spec in specs():

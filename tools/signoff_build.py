@@ -13,7 +13,7 @@ sys.path.insert(0, ROOT)
 
 from bugle.spice import parse_figures  # noqa: E402
 
-TAG_TEXT = {"extracted": "extracted op-amp core", "schematic": "schematic", "model": "model",
+TAG_TEXT = {"extracted": "drawn blocks extracted", "schematic": "schematic", "model": "model",
             "rtl": "RTL in Icarus", "routed": "routed logic, extracted"}
 TAG_LETTER = {"extracted": "E", "schematic": "S", "model": "M", "rtl": "R", "routed": "L"}
 # Benches whose figures are the model's own, whatever they simulate to fit it, and the logic's

@@ -53,7 +53,7 @@ The op-amp and bias blocks carry 24.7 pF of MIM (Cc1 19.1 pF, Cc2 1.84 pF, the k
 and one 1.1 pF MOS capacitor on VBO. The sign-off's DRC runs the kit's deck in full, which
 includes the latch-up tie distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f and their
 kin on Metal2 to TopMetal2). In `signoff run signoff/ota.toml` and `signoff run
-signoff/ladder.toml` of the CI run of commit LANDCOMMIT (both SIGNOFF PASS) it reported no
+signoff/ladder.toml` of the CI run of commit a80e984 (both SIGNOFF PASS) it reported no
 violation on either block, LVS matched, and the LEF check passed. The specification also asks for
 LU.b and the wide-metal spacing to be measured by a script of the project's own. The project
 keeps no such script, because it writes no check that its sign-off tool makes, so the kit's deck
@@ -68,43 +68,43 @@ generator are not drawn yet and carry estimated wire loads.
 
 | row | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | netlist |
 |---|---|---|---|---|---|---|---|---|
-| dc_gain | opamp_ol.dc_gain_db | 95.27 | 97.52 | 92.25 | 97.9 | 92.34 | >= 75 dB | extracted op-amp core |
-| phase_margin | loop.pm_deg | 82.3 | 88.1 | 84.37 | 80.25 | 77.17 | >= 50 deg | extracted op-amp core |
-| residue_error | residue.err_max_mv | 0.2613 | 0.2432 | 0.237 | 0.2988 | 0.2819 | <= 0.55 mV | extracted op-amp core |
-| gain_error_mc | mc.gain_err_pct |  | 0.06627 (worst of 30) |  |  |  | <= 0.1 % | extracted op-amp core |
-| threshold_hi_mc | mc.thr_hi_err_mv |  | 15 (worst of 30) |  |  |  | <= 60 mV | extracted op-amp core |
-| threshold_lo_mc | mc.thr_lo_err_mv |  | 7 (worst of 30) |  |  |  | <= 60 mV | extracted op-amp core |
+| dc_gain | opamp_ol.dc_gain_db | 95.27 | 97.52 | 92.25 | 97.9 | 92.34 | >= 75 dB | extracted ota |
+| phase_margin | loop.pm_deg | 82.3 | 88.1 | 84.37 | 80.25 | 77.17 | >= 50 deg | extracted ota, ladder |
+| residue_error | residue.err_max_mv | 0.2613 | 0.2432 | 0.237 | 0.2991 | 0.2819 | <= 0.55 mV | extracted ota, ladder |
+| gain_error_mc | mc.gain_err_pct |  | 0.0576 (worst of 30) |  |  |  | <= 0.1 % | extracted ota, ladder |
+| threshold_hi_mc | mc.thr_hi_err_mv |  | 13 (worst of 30) |  |  |  | <= 60 mV | extracted ota, ladder |
+| threshold_lo_mc | mc.thr_lo_err_mv |  | 5 (worst of 30) |  |  |  | <= 60 mV | extracted ota, ladder |
 | input_noise | model.noise_in_uv | 139.7 |  |  |  |  | <= 150 uV rms | model |
-| supply_current | supply.idd_ma | 0.9634 |  |  |  |  | <= 1.7 mA | extracted op-amp core |
+| supply_current | supply.idd_ma | 0.9634 |  |  |  |  | <= 1.7 mA | extracted ota, ladder |
 | model_match | model.match_err_mv | 0.1118 | 0.1026 |  |  |  | <= 0.2 mV | model |
-| dc_gain_stretch | opamp_ol.dc_gain_db | 95.27 |  |  |  |  | >= 85 dB (stretch) | extracted op-amp core |
+| dc_gain_stretch | opamp_ol.dc_gain_db | 95.27 |  |  |  |  | >= 85 dB (stretch) | extracted ota |
 | pipeline_sndr_stretch | model.sndr_db | 59.27 |  |  |  |  | >= 58 dB (stretch) | model |
-| residue_typ | residue.err_max_mv | 0.2613 |  |  |  |  | <= 0.55 mV | extracted op-amp core |
-| reset_phase_margin | p1_loop.p1_pm_deg | 63.41 | 72.39 | 62.21 | 61.5 | 57.33 | >= 50 deg | extracted op-amp core |
-| startup_time | startup.t_ready_us | 53.2 | 52.95 | 74.05 | 39.35 | 55.75 | <= 1000 us | extracted op-amp core |
+| residue_typ | residue.err_max_mv | 0.2613 |  |  |  |  | <= 0.55 mV | extracted ota, ladder |
+| reset_phase_margin | p1_loop.p1_pm_deg | 63.41 | 72.39 | 62.21 | 61.5 | 57.33 | >= 50 deg | extracted ota, ladder |
+| startup_time | startup.t_ready_us | 53.2 | 52.95 | 74.05 | 39.35 | 55.75 | <= 1000 us | extracted ota |
 | logic_mismatches | logic.mismatches | 0 |  |  |  |  | <= 0 words | RTL in Icarus |
 | logic_reset | logic.unknown_after_reset | 0 |  |  |  |  | <= 0 bits | RTL in Icarus |
 | flow_setup_slack | flow.setup_slack_ns | 18.46 |  |  |  |  | >= 0 ns | routed logic, extracted |
 | flow_hold_slack | flow.hold_slack_ns | 0.1114 |  |  |  |  | >= 0 ns | routed logic, extracted |
 | flow_route_violations | flow.route_violations | 0 |  |  |  |  | <= 0 violations | routed logic, extracted |
-| threshold_edge_residue | threshold_edge.edge_err_max_mv | 0.2381 | 0.2254 | 0.2239 | 0.2695 | 0.2572 | <= 0.55 mV | extracted op-amp core |
-| threshold_edge_valid | threshold_edge.edge_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | extracted op-amp core |
-| nonoverlap_min | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6438 | 0.912 | >= 0.5 ns | schematic |
-| nonoverlap_max | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6438 | 0.912 | <= 2 ns | schematic |
-| p1e_lead | phasegen_t.p1e_lead_ns | 0.595 | 0.7263 | 0.8881 | 0.4077 | 0.5256 | >= 0.3 ns | schematic |
-| dac_connection | phasegen_t.tdec_ns | 2.411 | 2.693 | 3.575 | 1.652 | 2.31 | <= 4 ns | schematic |
-| cmp_decision_hi | cmp_t.tdec_hi_ns | 0.5553 | 0.9569 | 0.8813 | 0.3826 | 0.4029 | <= 3 ns | schematic |
-| cmp_decision_lo | cmp_t.tdec_lo_ns | 0.8327 | 2.011 | 1.559 | 0.5036 | 0.5502 | <= 3 ns | schematic |
-| cmp_valid | cmp_t.q_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | schematic |
-| ladder_tap_hi | cmp_t.vth_hi_err_mv | 0.9951 | 0.915 | 0.8992 | 1.109 | 1.09 | <= 2 mV | schematic |
-| ladder_tap_lo | cmp_t.vth_lo_err_mv | 0.9949 | 0.9147 | 0.899 | 1.109 | 1.091 | <= 2 mV | schematic |
-| vd_span | opamp_ol.vd_span_uv | 10.49 | 8.185 | 15.24 | 7.733 | 14.77 | <= 60 uV | extracted op-amp core |
-| doublet_tail | doublet.tail_mv | 0.02073 | 0.01048 | 0.03174 | 0.03199 | 0.02062 | <= 0.05 mV | extracted op-amp core |
-| leak_phase | settle.drift_phase_mv | 0.002494 | 0.0004714 | 0.0006317 | 0.00881 | 0.01715 | <= 0.05 mV | extracted op-amp core |
-| feed_refp | residue.ifeed_refp_ua | 0.002879 | 0.01085 | 0.04333 | 0.001738 | 0.003693 | <= 0.1 uA | extracted op-amp core |
-| feed_vcm | residue.ifeed_cm_ua | 0.001623 | 0.01093 | 0.02192 | 0.0006485 | 0.001771 | <= 0.1 uA | extracted op-amp core |
-| feed_refn | residue.ifeed_refn_ua | 0.001731 | 0.009047 | 0.02037 | 0.0005751 | 0.001818 | <= 0.1 uA | extracted op-amp core |
-| feed_vsum | residue.ifeed_sum_ua | 0.001402 | 0.001948 | 0.002041 | 0.0008205 | 0.001513 | <= 0.1 uA | extracted op-amp core |
+| threshold_edge_residue | threshold_edge.edge_err_max_mv | 0.2381 | 0.2255 | 0.2221 | 0.2696 | 0.2563 | <= 0.55 mV | extracted ota, ladder |
+| threshold_edge_valid | threshold_edge.edge_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | extracted ota, ladder |
+| nonoverlap_min | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6439 | 0.9119 | >= 0.5 ns | extracted ladder |
+| nonoverlap_max | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6439 | 0.9119 | <= 2 ns | extracted ladder |
+| p1e_lead | phasegen_t.p1e_lead_ns | 0.595 | 0.7263 | 0.8881 | 0.4076 | 0.5256 | >= 0.3 ns | extracted ladder |
+| dac_connection | phasegen_t.tdec_ns | 2.411 | 2.693 | 3.575 | 1.652 | 2.309 | <= 4 ns | extracted ladder |
+| cmp_decision_hi | cmp_t.tdec_hi_ns | 0.5553 | 0.9567 | 0.8813 | 0.3827 | 0.4029 | <= 3 ns | extracted ladder |
+| cmp_decision_lo | cmp_t.tdec_lo_ns | 0.8326 | 2.011 | 1.559 | 0.5036 | 0.5502 | <= 3 ns | extracted ladder |
+| cmp_valid | cmp_t.q_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | extracted ladder |
+| ladder_tap_hi | cmp_t.vth_hi_err_mv | 0.9951 | 0.915 | 0.8992 | 1.109 | 1.09 | <= 2 mV | extracted ladder |
+| ladder_tap_lo | cmp_t.vth_lo_err_mv | 0.9949 | 0.9147 | 0.899 | 1.109 | 1.091 | <= 2 mV | extracted ladder |
+| vd_span | opamp_ol.vd_span_uv | 10.49 | 8.185 | 15.24 | 7.733 | 14.77 | <= 60 uV | extracted ota |
+| doublet_tail | doublet.tail_mv | 0.02073 | 0.01048 | 0.03174 | 0.03199 | 0.02062 | <= 0.05 mV | extracted ota |
+| leak_phase | settle.drift_phase_mv | 0.002494 | 0.0004915 | 0.0006365 | 0.008643 | 0.01714 | <= 0.05 mV | extracted ota, ladder |
+| feed_refp | residue.ifeed_refp_ua | 0.00288 | 0.01037 | 0.04357 | 0.0017 | 0.003693 | <= 0.1 uA | extracted ota, ladder |
+| feed_vcm | residue.ifeed_cm_ua | 0.001622 | 0.01093 | 0.02196 | 0.0006502 | 0.001771 | <= 0.1 uA | extracted ota, ladder |
+| feed_refn | residue.ifeed_refn_ua | 0.001791 | 0.009085 | 0.02037 | 0.0005751 | 0.001818 | <= 0.1 uA | extracted ota, ladder |
+| feed_vsum | residue.ifeed_sum_ua | 0.001403 | 0.001985 | 0.002041 | 0.0008096 | 0.001513 | <= 0.1 uA | extracted ota, ladder |
 | ron_vin | switch_ron.ron_vin_ohm | 251.9 | 757.1 | 503.8 | 134.4 | 178 | <= 1000 ohm | schematic |
 | ron_cf | switch_ron.ron_cf_ohm | 81.53 | 233.1 | 161.2 | 43.95 | 58.39 | <= 300 ohm | schematic |
 | ron_refp | switch_ron.ron_refp_ohm | 544.3 | 561 | 627 | 447.6 | 495.3 | <= 1000 ohm | schematic |
@@ -112,17 +112,17 @@ generator are not drawn yet and carry estimated wire loads.
 | ron_refn | switch_ron.ron_refn_ohm | 299.8 | 410.8 | 507.1 | 199.3 | 280.6 | <= 1000 ohm | schematic |
 | decision_on_held_vin | case2_release.wrong_held | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | schematic |
 
-Generated by tools/results_table.py from the CI run of commit 359fffa on a fresh clone (.ci/run, 2026-12-26, make test 1214 s on 8 cores).
+Generated by tools/results_table.py from the CI run of commit a80e984 on a fresh clone (.ci/run, 2026-12-26, make test 1403 s on 8 cores).
 
 An empty cell is a corner the row does not apply to (the specification sets supply current,
 noise and the stretch rows at tt, mismatch at ss_cold, the model's match at tt and ss_cold, and
-the logic is judged once), or a row that was not measured. "Extracted op-amp core" marks rows
-whose bench simulates the drawn core from its extracted netlist, with the other blocks as
-schematics with estimated wire loads. "Model" marks the Python model's figures, whose parameters
+the logic is judged once), or a row that was not measured. "Extracted ota, ladder" marks rows
+whose bench simulates those drawn blocks (the op-amp core, the threshold ladder) from their
+extracted netlists, with the other blocks as schematics with estimated wire loads. "Model" marks the Python model's figures, whose parameters
 come from block runs on the extracted core at the same corner. The mismatch rows show the worst
 of 30 samples at ss, -40 C, 1.08 V, with the kit's mismatch libraries for MOS devices, resistors
-and capacitors: gain error 0.0663 %, 0.034 % inside its limit, and threshold errors 15 and
-7 mV (found to 2 mV), 45 and 53 mV inside theirs.
+and capacitors: gain error 0.0576 %, 0.042 % inside its limit, and threshold errors 13 and
+5 mV (found to 2 mV), 47 and 55 mV inside theirs.
 
 The model matches the whole stage's residue on the 26 held inputs within 0.112 mV at tt and
 0.103 mV at ss_cold (limit 0.2 mV). The input-referred noise is an estimate, 140 uV rms at tt,
@@ -183,15 +183,16 @@ output of `make -n` in a copy of the tree without `build/`.
 
 `.ci/run` stops at once when `FLOW_HOME` is unset or holds no OpenROAD flow, or when `PDK_ROOT`
 holds no ihp-sg13g2 kit. It then empties HOME, installs what it uses, runs `make test` and prints
-`signoff/pending`. On a fresh clone of 359fffa its `make test` took 1214 s on 8 cores, of which
-994 s were the stage's rows and 201 s its faults, and the whole `.ci/run` 20 min 26 s of wall
-time and 140 core-minutes of CPU time (`time`, user), inside the 30 minutes and inside the 150
-core-minutes that a two-core machine needs to finish within CI's two hours. signoff/ota.toml
-and signoff/mdac.toml both ended SIGNOFF PASS. The simulations integrate with the damped
-trapezoidal rule (xmu 0.4), which reads the gain error converged at reltol 1e-5 in about a
-quarter fewer steps than gear, the mismatch bench finds each threshold to 2 mV, and the model
-bench runs its whole-stage and comparator runs beside its other runs (`doc/design-notes.md`,
-section Benches).
+`signoff/pending`. On a fresh clone of a80e984 its `make test` took 1403 s on 8 cores, of which
+1175 s were the stage's rows and 202 s its faults, and the whole `.ci/run` 23 min 36 s of wall
+time and 144 core-minutes of CPU time (`time`, user), inside the 30 minutes and inside the 150
+core-minutes that a two-core machine needs to finish within CI's two hours (other jobs shared
+the machine during that run). signoff/ladder.toml, signoff/ota.toml and signoff/mdac.toml all
+ended SIGNOFF PASS. The run of 359fffa, before the ladder was drawn, took 20 min 26 s and 140
+core-minutes. The simulations integrate with the damped trapezoidal rule (xmu 0.4), which reads
+the gain error converged at reltol 1e-5 in about a quarter fewer steps than gear, the mismatch
+bench finds each threshold to 2 mV, and the model bench runs its whole-stage and comparator runs
+beside its other runs (`doc/design-notes.md`, section Benches).
 
 Benches are plain ngspice decks in `benches/`, with the stage's fixture in
 `benches/fixtures/stage.sp`. The stage benches start from 0 V with the supply and bias ramped and

@@ -24,8 +24,8 @@ instead. The compensation current of Cc1 is fed back through the second stage's 
 the left-half-plane zero it makes cancels the second stage's pole.
 
 The stage is hand-written SPICE of the kit's sg13_lv devices, cap_cmim capacitors and rppd
-resistors. The op-amp core is drawn in Magic and runs extracted in every stage testbench, and the
-other blocks run as schematics with estimated wire loads.
+resistors. The op-amp core and the threshold ladder are drawn in Magic and run extracted in every
+testbench that holds them, and the other blocks run as schematics with estimated wire loads.
 
 ## 2. Block diagram and ports
 
@@ -99,8 +99,8 @@ bias); at the nominal corners it is ready in 45 to 74 us (startup row).
 
 The table below lists every row of the stage's sign-off configuration, the specification's rows
 first and then the project's own. Each figure is the worst at its corner, in the row's unit, and
-carries the netlist it came from: E for the stage with the extracted op-amp core (the other
-blocks as schematics with wire loads), S for schematics alone, M for the Python model, R for the
+carries the netlist it came from: E for a bench with the drawn blocks that it holds extracted
+(the op-amp core, the threshold ladder; the other blocks as schematics with wire loads), S for schematics alone, M for the Python model, R for the
 logic's RTL and L for the routed and extracted logic. The last
 column gives the sign-off tool's verdict on the row in the same run.
 
@@ -152,7 +152,7 @@ the two tap capacitors beside it. The sign-off runs the kit's DRC deck in full, 
 the latch-up rule that every part of an N+ area outside a well lies within 20 um of a substrate
 tie (LU.b) and the wide-metal spacing rules (M1.e, M1.f and their kin on Metal2 to TopMetal2).
 Both blocks passed them in `signoff run signoff/ota.toml` and `signoff run signoff/ladder.toml`
-of the CI run of commit LANDCOMMIT, which both ended SIGNOFF PASS. The specification also asks
+of the CI run of commit a80e984, which both ended SIGNOFF PASS. The specification also asks
 for these two rules to be measured by a script of the project's own. The project keeps no such
 script, because it writes no check that its sign-off tool makes, so the kit's deck alone covers
 them. Each drawn block's sign-off results are listed below.
@@ -168,7 +168,9 @@ them. Each drawn block's sign-off results are listed below.
 The blocks that are not drawn carry estimated wire loads (route length times 0.1 fF/um) in their
 schematics. Their area in the table is an estimate: each block's device area (MOS gates with
 0.3 um of source and drain per finger, MIM plates, poly resistors) times the ratio that the
-drawn core shows between its area and its own device area.
+drawn core shows between its area and its own device area. That ratio comes from a block whose
+capacitors stand over its devices, so it understates a block whose capacitor array has a ring of
+dummy units with its switches and logic beside it.
 
 ## 7. Model and noise estimate
 

@@ -725,6 +725,14 @@ input-noise fault's time at the end of CI. Result, the CI run of 359fffa: 20 min
 140 core-minutes (target 30 minutes and 150), make test 1214 s, of which the stage's rows 994 s
 and its faults 201 s.
 
+**The drawn ladder in the stage.** With the ladder extracted (the CI run of a80e984) the stage's
+figures moved by under 2 uV of residue and 0.1 ps of timing, and CI took 23 min 36 s and 144
+core-minutes, with other jobs on the machine. The mismatch samples drew afresh: the extracted
+ladder lists its units in another order, with its two dummies, so every sample's devices take
+other random values. The worst gain error of 30 reads 0.0576 % (0.0663 % before) and the worst
+threshold errors 13 and 5 mV (15 and 7 mV), a new draw of the same distribution rather than a
+change of the design.
+
 ## Model
 
 Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
