@@ -346,6 +346,25 @@ row and leaves the core's single resistor as it was.
 while the kit keeps them locked, and gives no message. Fix: `write_abstract` unlocks obsm7 before
 painting. It paints after the GDS is written, so the GDS carries no obstruction.
 
+**Capacitor array and comparators, first drawings (not yet in the stage).** First drawings of the
+capacitor array and of both comparators pass DRC, LVS and the LEF check alone, but each moves a
+stage row, so they wait for their fixes before the stage takes them. Found with `signoff sim
+signoff/mdac.toml BENCH` on those drawings:
+- The array's SUM couples 1.94 fF to OUT, mostly between the top-plate switch's own SUM and OUT
+  strips. The switch shorts it in P1, and in P2 it adds to Cf: the residue's slope fell by
+  0.126 % at tt (residue error 0.476 mV at tt, limit 0.55 mV), and with that capacitor deleted
+  from a copy of the extracted netlist (a diagnostic outside CI) the slope came back and only an
+  offset of +0.39 mV remained. A 0.13 % gain loss would take the mismatch gain error over its
+  0.1 % limit. Fix to come: OUT's strips of the switch away from SUM's.
+- The array's logic on routing channels loaded its nets with 6 to 30 fF, against 1 to 3 fF
+  estimated. dac_connection read 5.42 ns at ss_hot (limit 4 ns); a compact placement brought it
+  to 4.46 ns. The four L = 1.15 um fallback inverters cost 0.055 ns a fF at ss_hot and read
+  3.19 ns with every wiring capacitor deleted, so the fallback delay needs its sizes revisited
+  with the drawn wiring.
+- The comparators' StrongARM nodes O1/O2 and X1/X2 carried 14 to 16 fF of trunk wiring. cmp_p's
+  decision at 1 mV read 4.41 ns at ss_cold (schematic 2.03 ns, limit 3 ns); with the O and X
+  wiring deleted it read 2.46 ns. The core is being redrawn in shared-diffusion rows.
+
 ## Capacitor array, switches and phases
 
 **VIN switches 1093 ohm at ss_cold (budget 1 kohm).** Sized from a single-finger sweep at
