@@ -33,7 +33,7 @@ help:
 	@echo "make mc VDD=1.08 CORNER=slow  30 fixed-seed mismatch samples (CORNER: slow, typ or fast)"
 	@echo "make layout                   every drawn block's GDS from layout/BLOCK.tcl into build/layout"
 	@echo "make pex                      layout, extraction and the core's opamp_ol bench"
-	@echo "make test                     pytest, layout, signoff run on signoff/ota.toml and $(CONFIG), datasheet"
+	@echo "make test                     pytest, layout, signoff run on each drawn block's configuration and $(CONFIG), datasheet"
 	@echo "make model                    the model bench at tt, then its long records into doc/model_records.md"
 	@echo "make datasheet RUN=\"...\"      plots and build/doc/datasheet.md from build/signoff, naming the run"
 	@echo "                              (PLOTS=\"...\" for some plots only; make datasheet-commit copies to doc/)"

@@ -3,12 +3,6 @@
 # Threshold ladder layout from the kit's generators
 # ------------------------------------------------------------------------------------------
 
-units microns
-drc off
-snap internal
-set out build/layout
-file mkdir $out
-
 source [file join [file dirname [info script]] draw.tcl]
 
 # ------------------------------------------------------------------------------------------

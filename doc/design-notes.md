@@ -331,8 +331,10 @@ same run.
 | ladder_tap.tap_err_mv | 0.000130 | 0.000130 | 0.000131 | 0.000130 | 0.000130 |
 
 The row sees neither mismatch nor wire resistance, since the block is extracted for capacitance
-only. It checks the drawn ratio and the model's voltage dependence, and the matching that the
-layout buys shows up only in mismatch samples, which were not run on the drawn ladder.
+only. It checks the drawn ratio and the model's voltage dependence (LVS does not compare
+resistor bodies, so a unit drawn to another length would show here), and the matching that the
+layout buys shows up only in mismatch samples. The stage's 30 samples ran on the drawn ladder in
+the CI run of a80e984: threshold errors at most 13 and 5 mV (limit 60 mV).
 
 **EXTBlock spacing (EXTB.b, 9 errors).** `layout/extblock.py` grew each resistor's EXTBlock by
 0.18 um, which left 0.12 um between units that the generator spaces 0.48 um apart, against the
