@@ -189,10 +189,13 @@ time and 144 core-minutes of CPU time (`time`, user), inside the 30 minutes and 
 core-minutes that a two-core machine needs to finish within CI's two hours (other jobs shared
 the machine during that run). signoff/ladder.toml, signoff/ota.toml and signoff/mdac.toml all
 ended SIGNOFF PASS. The run of 359fffa, before the ladder was drawn, took 20 min 26 s and 140
-core-minutes. The simulations integrate with the damped trapezoidal rule (xmu 0.4), which reads
-the gain error converged at reltol 1e-5 in about a quarter fewer steps than gear, the mismatch
-bench finds each threshold to 2 mV, and the model bench runs its whole-stage and comparator runs
-beside its other runs (`doc/design-notes.md`, section Benches).
+core-minutes. The CPU time is not steady on this machine: five fresh-clone runs (359fffa,
+5459a06, a80e984, b10de13 and 6e0292a; the first two, and the last three, with identical
+figures) read 140, 145, 144, 147 and 154 core-minutes, so the 150 core-minute aim is missed in
+one run in five and has no margin. The simulations integrate with the damped trapezoidal rule
+(xmu 0.4), which reads the gain error converged at reltol 1e-5 in about a quarter fewer steps
+than gear, the mismatch bench finds each threshold to 2 mV, and the model bench runs its whole-
+stage and comparator runs beside its other runs (`doc/design-notes.md`, section Benches).
 
 Benches are plain ngspice decks in `benches/`, with the stage's fixture in
 `benches/fixtures/stage.sp`. The stage benches start from 0 V with the supply and bias ramped and

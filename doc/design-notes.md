@@ -754,6 +754,14 @@ other random values. The worst gain error of 30 reads 0.0576 % (0.0663 % before)
 threshold errors 13 and 5 mV (15 and 7 mV), a new draw of the same distribution rather than a
 change of the design.
 
+**CI time has no margin (open).** Five fresh-clone CI runs read 140 (359fffa), 145 (5459a06), 144
+(a80e984), 147 (b10de13) and 154 (6e0292a) core-minutes, the last with no other job on the machine
+and 22 min 32 s of wall time. The spread is the machine's, not the benches': values.csv is identical
+between the first two and among the last three, which simulate the drawn ladder. The 150 core-minute
+aim needs a further cut of about 15 core-minutes to hold in every run; threshold_edge (24 to 30
+core-minutes, 32 cycles at reltol 1e-5 a corner) and the mismatch bench's search (12 cycles a
+sample) are the largest.
+
 ## Model
 
 Figures in this section come from `signoff sim signoff/mdac.toml model --corner C` on the
