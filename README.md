@@ -194,8 +194,8 @@ core-minutes. The CPU time is not steady on this machine: five fresh-clone runs 
 figures) read 140, 145, 144, 147 and 154 core-minutes, so the 150 core-minute aim is missed in
 one run in five and has no margin. The simulations integrate with the damped trapezoidal rule
 (xmu 0.4), which reads the gain error converged at reltol 1e-5 in about a quarter fewer steps
-than gear, the mismatch bench finds each threshold to 2 mV, and the model bench runs its whole-
-stage and comparator runs beside its other runs (`doc/design-notes.md`, section Benches).
+than gear, the mismatch bench finds each threshold to 2 mV, and the model bench runs its
+whole-stage and comparator runs beside its other runs (`doc/design-notes.md`, section Benches).
 
 Benches are plain ngspice decks in `benches/`, with the stage's fixture in
 `benches/fixtures/stage.sp`. The stage benches start from 0 V with the supply and bias ramped and
