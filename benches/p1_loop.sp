@@ -53,49 +53,71 @@ XCa    nsum bp cap_cmim w=31.6u l=31.6u
 XCb    nsum bp cap_cmim w=31.6u l=31.6u
 
 .control
+* VIN at 0.24, 0.54 and 0.84 V: the sampling switches, in series with Cs + Cf, are weakest at
+* mid-range, and their lead falls towards either end.
+compose vin_list values 0.24 0.54 0.84
+let pms = vector(3)*0 - 1000
+let fcs = vector(3)*0 - 1
+let k = 0
+while k < 3
+  let vin_k = vin_list[k]
+  alter vin dc = $&vin_k
 
 * Voltage injection
 * Each run starts from a fresh plot, so a failed run leaves no frequency vector behind.
-alter vpr acmag = 1
-alter ipr acmag = 0
-setplot new
-ac dec 40 1k 3G
-let ran = 0
-if real(frequency[length(frequency) - 1]) ge 2.97e9
-  let ran = 1
-end
-if ran eq 0
-  echo "p1_loop: AC run failed, no figure"
-  quit 1
-end
-let tv = -v(oa)/v(out)
-set pv = $curplot
+  alter vpr acmag = 1
+  alter ipr acmag = 0
+  setplot new
+  ac dec 40 1k 3G
+  let ran = 0
+  if real(frequency[length(frequency) - 1]) ge 2.97e9
+    let ran = 1
+  end
+  if ran eq 0
+    echo "p1_loop: AC run at VIN = $&vin_k V failed, no figure"
+    quit 1
+  end
+  let tv = -v(oa)/v(out)
+  set pv = $curplot
 
 * Current injection
-alter vpr acmag = 0
-alter ipr acmag = 1
-setplot new
-ac dec 40 1k 3G
-let ran = 0
-if real(frequency[length(frequency) - 1]) ge 2.97e9
-  let ran = 1
-end
-if ran eq 0
-  echo "p1_loop: AC run failed, no figure"
-  quit 1
-end
+  alter vpr acmag = 0
+  alter ipr acmag = 1
+  setplot new
+  ac dec 40 1k 3G
+  let ran = 0
+  if real(frequency[length(frequency) - 1]) ge 2.97e9
+    let ran = 1
+  end
+  if ran eq 0
+    echo "p1_loop: AC run at VIN = $&vin_k V failed, no figure"
+    quit 1
+  end
 
 * Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2)
-let ix = -i(vpr)
-let ti = -ix/(ix + 1)
-let tvv = {$pv}.tv
-let t = (tvv*ti - 1)/(tvv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph at=fc
-let p1_pm_deg = 180 + phc
-let p1_crossover_mhz = fc/1e6
-print p1_pm_deg p1_crossover_mhz
+  let ix = -i(vpr)
+  let ti = -ix/(ix + 1)
+  let tvv = {$pv}.tv
+  let t = (tvv*ti - 1)/(tvv + ti + 2)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac fc when tdb=0 fall=1
+  meas ac phc find tph at=fc
+  let pms[k] = 180 + phc
+  let fcs[k] = fc/1e6
+  let k = k + 1
+end
+
+* Worst of the three
+* A crossover that was not found leaves its entry negative, and then no figure is printed.
+if (vecmin(fcs) gt 0) and (vecmin(pms) gt -1000)
+  let p1_pm_deg = vecmin(pms)
+  let p1_crossover_mhz = vecmax(fcs)
+  print pms fcs
+  print p1_pm_deg p1_crossover_mhz
+else
+  echo "p1_loop: no crossover at every VIN, no figure"
+  quit 1
+end
 .endc
 .end

@@ -64,3 +64,27 @@ def test_failed_ac_prints_no_figure(bench, tmp_path):
     assert parse_figures(log) == {}, log
     assert code != 0
     assert "AC run" in log and "no figure" in log
+
+
+# A noise run reads nodes by name, and ngspice takes an unknown name for a new, unconnected node.
+def noise_deck(node=None):
+    deck = on_stub(os.path.join("model", "noise_p1.sp"), [CELLS_STUB, MDAC], "1")
+    if node:
+        assert "set plus = sum\n" in deck
+        deck = deck.replace("set plus = sum\n", f"set plus = {node}\n")
+    return deck
+
+
+def test_noise_run_on_nodes_of_the_netlist_prints_its_figure(tmp_path):
+    code, log = run(noise_deck(), tmp_path)
+    assert code == 0, log
+    assert parse_figures(log) == {"ran": 1.0}
+    assert (tmp_path / "noise_p1.raw").stat().st_size > 0
+
+
+def test_noise_run_on_a_port_name_prints_no_figure(tmp_path):
+    code, log = run(noise_deck("xdac.sum"), tmp_path)
+    assert parse_figures(log) == {}, log
+    assert code != 0
+    assert "not in the netlist, no figure" in log
+    assert not (tmp_path / "noise_p1.raw").exists()

@@ -48,11 +48,27 @@ XCb    nsum bp cap_cmim w=31.6u l=31.6u
 
 .control
 * The charge held on Cs and Cf is set by SUM - BS
+* ngspice takes a name that is not in the netlist for a new, unconnected node and reads zero
+* there, so the run stops unless both nodes have an operating point.
+set plus = sum
+set minus = xdac.bs
+op
+let found = 0
+if length(v($plus)) eq 1
+  if length(v($minus)) eq 1
+    let found = 1
+  end
+end
+if found eq 0
+  echo "model noise: node $plus or $minus of the sampling run is not in the netlist, no figure"
+  quit 1
+end
+
 * Each device's share is kept (one summary point), and the raw file holds them all. ngspice's
 * own integrated totals are wrong for the kit's compiled models, so the script integrates the
 * densities itself.
 setplot new
-noise v(xdac.sum, xdac.bs) vin dec 20 100 20G 1
+noise v($plus, $minus) vin dec 20 100 20G 1
 let ran = 0
 if length(onoise_total) eq 1
   let ran = 1

@@ -54,12 +54,26 @@ XCa    nsum bp cap_cmim w=31.6u l=31.6u
 XCb    nsum bp cap_cmim w=31.6u l=31.6u
 
 .control
+* Next stage's capacitor, BP against a source
+* ngspice takes a name that is not in the netlist for a new, unconnected node and reads zero
+* there, so the run stops unless the node has an operating point.
+set plus = bp
+op
+let found = 0
+if length(v($plus)) eq 1
+  let found = 1
+end
+if found eq 0
+  echo "model noise: node $plus of the amplify run is not in the netlist, no figure"
+  quit 1
+end
+
 * Every device's noise on the next stage's capacitor
 * Each device's share is kept (one summary point), and the raw file holds them all. ngspice's
 * own integrated totals are wrong for the kit's compiled models, so the script integrates the
 * densities itself.
 setplot new
-noise v(bp) vin dec 20 100 20G 1
+noise v($plus) vin dec 20 100 20G 1
 let ran = 0
 if length(onoise_total) eq 1
   let ran = 1

@@ -24,7 +24,8 @@ Rc   VBNC  VSS 1meg
 
 .subckt capdac VIN SUM OUT VREFP VCM VREFN P1 P1B P1E P1EB P2 P2B DH DL DONEH DONEL VDD VSS
 Cf   SUM OUT 1.5p
-Cs   SUM VIN 1.5p
+Cs   SUM BS  1.5p
+Rs   BS  VIN 100
 .ends capdac
 
 * Kit devices
