@@ -7,7 +7,7 @@
 * Input mirror
 XMni IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 XMnp VBP   IBIAS VSS VSS sg13_lv_nmos w=4u l=1u         ; 20 uA
-XMno VBO   IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
+XMno VBO   IBIAS VSS VSS sg13_lv_nmos w=4u l=1u         ; 20 uA
 XMnq VBPC  IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 
 * VBP, stage 1 and 2 sources
@@ -16,11 +16,12 @@ XMnq VBPC  IBIAS VSS VSS sg13_lv_nmos w=2u l=1u
 XMpd VBP   VBP   VDD VDD sg13_lv_pmos w=20u l=1u ng=4
 
 * VBO, output stage source
-* The diode is at the output source's length, so the pair is a mirror. The MOS capacitor keeps
-* the diode's noise, times the mirror's 36, out of the sampling band, and leaves the kick from
-* the output source's Cgd a decay of about 9 ns (the diode's 0.14 mS on 1.2 pF).
-XMod VBO   VBO   VDD VDD sg13_lv_pmos w=2u l=0.13u
-XMco VDD   VBO   VDD VDD sg13_lv_pmos w=10u l=10u ng=2   ; about 1.1 pF
+* The diode is at the output source's length, so the pair is an 18:1 mirror. The capacitor keeps
+* the diode's noise out of the sampling band, and leaves the kick from the output source's Cgd a
+* decay of about 7 ns (the diode's 0.32 mS on 2.3 pF). It is MIM because a MOS gate 10 um long
+* adds its channel's noise to the line above a few megahertz.
+XMod VBO   VBO   VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XCo  VBO   VDD   cap_cmim w=38u l=38u                  ; 2.2 pF
 
 * VBPC, stage-2 load cascodes
 XMqd VBPC  VBPC  VG  VDD sg13_lv_pmos w=9u l=0.5u

@@ -49,6 +49,6 @@ XMxr  XR  XR  VSS VSS sg13_lv_nmos w=1.5u l=6u        ; XMx's current density at
 * Both devices at minimum length: A3 near 8 and flat over the swing, so Cc1 stays small.
 XM3   OUT B   VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XMp3  OUT VBO VDD VDD sg13_lv_pmos w=72u l=0.13u ng=8
-XRf   B   R   VSS rppd w=1u l=2.6u
+XRf   B   R   VSS rppd w=1u l=3.2u                     ; 0.89 kohm, its zero near the reset crossover
 XCc2  R   OUT cap_cmim w=35u l=35u                     ; 1.84 pF
 .ends ota

@@ -11,7 +11,7 @@ Design review table
 -----------
 
 The table below holds every finding of the design review (DR1 to DR29), the two cases of the second
-review, and each drawn block's findings. Severity is high where the finding breaks a row of the
+review, each drawn block's findings, and faults found later in the circuit. Severity is high where the finding breaks a row of the
 specification, medium where it breaks an own row or a margin, and low where it affects a figure that
 no row judges. Figures name their run: "CI" is the sign-off run that the README's table of results
 names (drawn blocks extracted), and other runs give their command. A row that is not met stands in
@@ -82,7 +82,7 @@ names (drawn blocks extracted), and other runs give their command. A row that is
      - High
      - DAC legs closed on the comparators' completion, so Cs's bottom plate no longer floats while
        SUM is driven below ground; equal stage-2 loads; a separate output-stage bias line without
-       series resistors (since DR21 held by a MOS capacitor); top-plate dummy sized from the
+       series resistors (since DR21 held by a MIM capacitor); top-plate dummy sized from the
        switch's charge (2.85 um), the stage's offset printed by ``residue``
      - ``residue`` at every corner, CI; crossings in the design notes
    * - DR12
@@ -138,7 +138,7 @@ names (drawn blocks extracted), and other runs give their command. A row that is
      - Bias-line modes (0.64 and 1.84 MHz) in the doublet figure at tt
      - Medium
      - Found by holding one line at a time with an ideal capacitor (outside CI, design notes);
-       no capacitor on VBP, VBPC and VBNC, VBP's diode at 20 uA, a 1.1 pF MOS capacitor on VBO;
+       no capacitor on VBP, VBPC and VBNC, VBP's diode at 20 uA, a 2.2 pF MIM capacitor on VBO;
        the keeper's nodes kept clear of OUT in the layout
      - ``doublet`` (row doublet_tail), every slow term printed with its frequency, CI
    * - DR22
@@ -167,8 +167,8 @@ names (drawn blocks extracted), and other runs give their command. A row that is
    * - DR26
      - About 95 pF of compensation and bias capacitance around 3 pF of signal
      - Medium
-     - Output devices at minimum length (A3 near 8), Ceq 1.84 pF, Cc1 19.1 pF, no bias MIM:
-       24.7 pF of MIM in the op-amp and bias blocks; core drawn in 26,863 um2
+     - Output devices at minimum length (A3 near 8), Ceq 1.84 pF, Cc1 19.1 pF, 2.2 pF on VBO
+       alone: 26.9 pF of MIM in the op-amp and bias blocks; core drawn in 26,863 um2
      - Goal ota.area_um2 in ``signoff/ota.toml``; every op-amp row, CI
    * - DR27
      - ``make typ``, ``corners`` and ``mc`` stopped at once in a fresh clone
@@ -178,8 +178,8 @@ names (drawn blocks extracted), and other runs give their command. A row that is
    * - DR28
      - Thin margins: model match, reset phase margin, noise
      - Medium
-     - model_match 0.112 mV at tt (44 % margin); the reset phase margin (57.3 deg at ff_hot,
-       15 %) and the noise (139.7 uV, 7 %) stay under 20 %, with their attempts in the design notes
+     - model_match 0.056 mV at tt; the noise (148.5 uV, 1 %) and the reset phase margin
+       (51.6 deg at ss_bcs, 85 C, 3 %) stay under 20 %, with their attempts in the design notes
      - ``model`` (rows model_match, input_noise), ``p1_loop``, CI
    * - DR29
      - Checks written down as done that were not, tests that could not fail
@@ -206,6 +206,11 @@ names (drawn blocks extracted), and other runs give their command. A row that is
      - ``layout/extblock.py`` fills EXTBlock gaps under 0.31 um; the LEF writer unlocks the
        obstruction layer and obstructs TopMetal2 over every MIM capacitor
      - ``signoff run signoff/ladder.toml`` (drc, lef, row tap_error), CI
+   * - Sampling phase
+     - Noise read on BS alone (xdac.sum is no node); reset margin at VIN = 0.54 V only
+     - High
+     - Decks check their nodes, worst of three VIN; VBO on MIM; Rf 3.2 um
+     - ``model``, ``p1_loop`` at corner ss_bcs, CI; ``tests/test_deck_failure.py``
 
 2. Notes
 --------

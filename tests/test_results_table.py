@@ -33,6 +33,17 @@ def test_corner_cell_known_worst(values, cell):
     assert table.corner_cell(values) == cell
 
 
+# A row with only a lower bound (a phase margin at two temperatures) shows its lowest value.
+@pytest.mark.parametrize("values, cell", [
+    ([51.2, 54.2], "51.2 (worst of 2)"),
+    ([54.2, 51.2], "51.2 (worst of 2)"),
+    ([-3.0, 2.0], "-3 (worst of 2)"),
+    ([2.0, -1.0, 0.5], "-1 (worst of 3)"),
+])
+def test_corner_cell_lower_bound_known_worst(values, cell):
+    assert table.corner_cell(values, lower_bound=True) == cell
+
+
 @pytest.mark.parametrize("values", [[float("nan"), 0.05], [0.05, float("nan")],
                                     [float("inf")]])
 def test_corner_cell_refuses_a_figure_that_is_not_finite(values):
@@ -61,9 +72,20 @@ def test_table_shows_worst_sample_in_both_orders(tmp_path, monkeypatch, capsys, 
     table.main(path, "a test run")
     text = capsys.readouterr().out
     cells = row_cells(text, "gain_error_mc")
-    assert cells[2:8] == ["", "0.0741 (worst of 3)", "", "", "", "<= 0.1 %"]
+    assert cells[2:9] == ["", "0.0741 (worst of 3)", "", "", "", "", "<= 0.1 %"]
     assert row_cells(text, "dc_gain")[2] == "100.7"
     assert row_cells(text, "phase_margin")[-1] == "not measured"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_shows_lowest_margin_of_a_sweep_in_both_orders(tmp_path, monkeypatch, capsys,
+                                                             order):
+    sweep = [f"reset_phase_margin_bcs,ss_bcs temp={t},{v},deg,schematic"
+             for t, v in [(-40.0, 54.2), (85.0, 51.2)]]
+    monkeypatch.chdir(ROOT)
+    table.main(write_values(tmp_path, sweep[::order]), "a test run")
+    cells = row_cells(capsys.readouterr().out, "reset_phase_margin_bcs")
+    assert cells[2:9] == ["", "", "", "", "", "51.2 (worst of 2)", ">= 50 deg"]
 
 
 def test_table_fails_on_missing_or_garbled_values(tmp_path, monkeypatch):

@@ -49,8 +49,8 @@ ladder (`cells/ladder.sp`) are drawn from the kit's device generators by `layout
 and the stage simulates both extracted. The core's area from signoff (ota.area_um2) is 26863 um2,
 held under 30,000 um2 by a goal of the project's own in `signoff/ota.toml`; the ladder's is
 1444 um2, its eight units and two end dummies in one row with the two tap capacitors beside it.
-The op-amp and bias blocks carry 24.7 pF of MIM (Cc1 19.1 pF, Cc2 1.84 pF, the keeper's 3.8 pF)
-and one 1.1 pF MOS capacitor on VBO. The sign-off's DRC runs the kit's deck in full, which
+The op-amp and bias blocks carry 26.9 pF of MIM (Cc1 19.1 pF, Cc2 1.84 pF, the keeper's 3.8 pF
+and VBO's 2.2 pF). The sign-off's DRC runs the kit's deck in full, which
 includes the latch-up tie distance (LU.b) and the wide-metal spacing rules (M1.e, M1.f and their
 kin on Metal2 to TopMetal2). In `signoff run signoff/ota.toml` and `signoff run
 signoff/ladder.toml` of the CI run of commit a80e984 (both SIGNOFF PASS) it reported no

@@ -47,7 +47,7 @@ The blocks are listed below.
 | Block | Contents |
 |---|---|
 | ota | PMOS-input pair with mirror load, second stage split into a compensation branch and a gain branch under NMOS cascodes, NMOS common-source output stage, Cc1 from the first stage's output to the compensation branch, Cc2 with the nulling resistor Rf across the output stage, and a slow keeper loop that holds the two branches together |
-| bias | four bias lines (VBP, VBPC, VBO, VBNC) mirrored from IBIAS; VBO held by a MOS capacitor |
+| bias | four bias lines (VBP, VBPC, VBO, VBNC) mirrored from IBIAS; VBO held by a MIM capacitor |
 | capdac | Cs and Cf as four 375 fF units each, bottom-plate CMOS switches, the top-plate switch with its dummy, the three-level DAC and the arbiter that closes a DAC leg on the comparators' completion |
 | cmp_n, cmp_p | StrongARM comparators for the upper and lower threshold, each tracking VIN on capacitors during P1E and deciding on the held value |
 | ladder | rppd ladder 3:2:3 between VRLP and VRLN, with decoupled taps VTH_HI and VTH_LO |

@@ -174,7 +174,8 @@ their current and width, for a higher pole at A: 61.2 deg, not kept; (3) Rf at 2
 3.4 um: 62.8, 64.5 and 67.5 deg (with (4)), but the sampled op-amp noise rose by 4, 8 and
 21 uV; (4) output stage at 5/4 of its width and current: 64.2 deg for 5 uV more noise. The noise
 row is the tighter (next note), so only (1) was kept: extracted, 57.3 deg at ff_hot in the CI run of
-commit c761d9f.
+commit c761d9f. The noise figures of (3) and (4) were read on BS alone, and the margin at VIN =
+0.54 V alone (entry Sampling phase, below).
 
 **Doublet terms that only the drawn core showed.** On the extracted core (`signoff sim
 signoff/mdac.toml doublet --corner C`, commit e4d553a) ff_cold read 48.7 uV: besides the 51 kHz
@@ -194,7 +195,8 @@ with both output devices at minimum length, Cc1 at most 20 pF holds Ceq under 2 
 follows Ceq: in P2 the pair (37 % of the term) and the stage-2 devices (27 %, referred to the
 input through gm1/gm21 near 1.7) dominate. Attempts on the schematic (model bench at tt, or the
 noise decks run alone): Ceq 1.5 pF, 146 uV; Ceq 2.2 pF, 138 uV with Cc1 needing 21.6 pF; Ceq
-1.84 pF, 146 uV (140 uV extracted). The margin stays under 20 % on this circuit.
+1.84 pF, 146 uV (140 uV extracted). These figures read the sampling connection on BS alone;
+read on SUM the same circuit gave 150.6 uV (next note).
 
 **Gain error 0.159 and 0.337 % in mismatch samples with the 2 nA keeper.** `signoff sim
 signoff/mdac.toml mc --corner ss_cold --samples 6 --schematic` on commit def851a gave 0.016 to
@@ -208,6 +210,59 @@ at 300 us, 14 mV at 350 us and 7 mV at 398 us, with E 0.21 V under its preset. A
 10 uA in place of 6 uA (more range, more gm in XMx) raised the tt doublet term from 14 to 65 uV
 and was not kept. At the nominal corners the preset leaves E close and the startup bench reads
 46 to 122 us, inside the 150 us hold of the other stage benches.
+
+**Sampling phase: the noise run read BS alone, and the reset margin came from one VIN.** (1)
+`benches/model/noise_p1.sp` asked for v(xdac.sum, xdac.bs). SUM is a port of capdac, so the
+flattened netlist has no node xdac.sum, and ngspice made a new, unconnected one without an error.
+The run measured BS alone, which the op-amp reaches only through the sampling switches. Read on
+SUM, the op-amp and bias share was 119.3 uV and the estimate 150.6 uV at tt (`signoff sim
+signoff/mdac.toml model --corner tt` on commit 38ba0f7). Fix in the bench: both noise decks name
+their nodes once and stop when one has no operating point. (2) p1_loop held VIN at 0.54 V. In the
+sampling connection the op-amp drives Cs + Cf through the top-plate switch XMt (about 0.8 kohm at
+tt), and the sampling switches sit between the capacitors' other plates and VIN. The series
+resistance puts a pole near 55 MHz in the feedback path, and the sampling switches' own part a
+zero above it. At mid-range both devices of each sampling switch are weakest, so the zero is
+lowest and leads the most; towards either end it moves up and the margin falls. At ss and 1.08 V
+with best-case resistors and capacitors (the crossing ss_bcs, where Rf and Cc2 are also low)
+p1_loop gave 49.4 deg at -40 C and 46.9 deg at 85 C, both at VIN = 0.24 V. Fix in the bench:
+p1_loop prints the worst of VIN = 0.24, 0.54 and 0.84 V, ss_bcs is a corner of the stage's
+configuration, and the row reset_phase_margin_bcs holds it at -40 and 85 C.
+
+Diagnostics, outside CI, with the p1_loop and noise decks run by hand on the extracted core: XMt
+as an ideal 10 ohm resistor gave 63.6 and 59.2 deg at ss_bcs, -40 and 85 C; both sampling switches
+as fixed 300 ohm resistors gave 53.8 deg at every VIN (-40 C). Read on SUM, the sampling term's
+largest shares were the input pair (66 uV), the stage-2 loads (51 uV), the mirror (42 uV), the
+stage-2 drivers (41 uV), Rf (32 uV) and VBO's MOS capacitor (29.5 uV). That capacitor (10/10 um,
+drain, source and bulk on VDD) is a gate over a channel of some 50 kohm, and its channel's noise
+reaches the gate above a few megahertz, where the loop no longer holds OUT. The noise moves with
+the reset loop's margin at about 0.6 to 0.9 uV a degree for each lever below.
+
+Attempts, each on the extracted core with the noise decks at tt and p1_loop at ss_bcs (-40 and
+85 C), run by hand outside CI, and the residue or model bench with `signoff sim` where named:
+- Noise (1): VBO's capacitor as MIM of the same 1.1 pF: 146.9 uV. As 2.2 pF (38 um square):
+  144.6 uV, but the output step's kick on VBO then decayed in 15 ns, not 8 ns, and the whole
+  stage's residue at VIN = 0.84 V rose by 0.12 mV. The model does not carry that memory, so
+  model_match read 0.232 mV at tt against 0.2 mV (model bench on this circuit with Rf at 3.2 um):
+  not kept. Kept: 2.2 pF with XMod and its feed at twice their width and current (20 uA, an 18:1
+  mirror), so that the line's decay is 7 ns again, 146.1 uV. With XMno in two fingers the
+  operating point of the model's offset deck failed at tt, so XMno is one finger 4 um wide.
+- Margin (1): XMt 1.5 and 2 times as wide, its dummy scaled: 52.9 and 55.1 deg at -40 C, 50.0 and
+  51.9 deg at 85 C, for 2.6 and 4.2 uV more noise. The switch's larger charge moved the stage's
+  offset at tt from -0.21 mV to -0.47 and +0.17 mV, and residue_error at ff_cold read 0.618 and
+  0.499 mV (`signoff sim signoff/mdac.toml residue --corner tt,ff_cold`): not kept.
+- Margin (2): the output stage at 1.25 and 1.5 times its current (XMno): 1.8 and 2.9 deg more at
+  -40 C but 1.0 and 1.3 deg at 85 C, for 0.5 and 0.9 uV, and it moves A3, which sets the cascade
+  zero's balance with Cc1: not kept.
+- Margin (3): Rf at 3.0, 3.2 and 3.4 um: 52.7, 54.2 and 55.6 deg at -40 C, 49.8, 51.2 and 52.6 deg
+  at 85 C, and 146.0, 147.0 and 148.1 uV (VBO on 2.2 pF). Rf's zero, 1/(2 pi Rf Cc2), sits near
+  140 MHz at best-case passives with 2.6 um, above the loop's 80 to 115 MHz crossover there, and
+  near 118 MHz with 3.2 um. Kept: 3.2 um (0.89 kohm at tt), which leaves margin on both rows. The
+  core's area from sign-off is unchanged (26,863 um2).
+
+Result on this circuit, with `signoff sim signoff/mdac.toml BENCH --corner C` before the CI run:
+input noise 148.5 uV at tt (kT/C 37.2, sampling connection 118.1 and amplify connection 82.0 uV),
+model_match 0.056 mV at tt and 0.103 mV at ss_cold, reset phase margin 55.1 deg at ss_bcs (-40 C)
+and 51.6 deg at 85 C, 60.9 to 66.0 deg at the five corners. The residue at ss_bcs is 0.298 mV.
 
 ## Op-amp core layout
 
@@ -798,12 +853,14 @@ was not kept. The model's slow term is the AC fit's single-step share (0.085 mV 
 and the memory is what is left of model_match: 0.10 mV at tt and 0.19 mV at ss_cold, where the
 stage's error rises above 0.55 V of output.
 
-**The noise estimate's terms.** kT/(Cs + Cf) is 37 uV at tt. The op-amp's share of the sampled
-voltage SUM - BS in the sampling connection is 102 uV, nine tenths of it above 100 MHz, where
-Rf's and the output stage's noise reach OUT through Cc2 and pass the top-plate switch. Every
-device's noise on the next stage's capacitor in the amplify connection is 143 uV, 71 uV at the
-input. The sum is 130 uV against 150 uV. The P1 term is integrated to 20 GHz, which leaves the
-top-plate switch's own turn-off bandwidth out and is the pessimistic side of the estimate.
+**The noise estimate's terms.** kT/(Cs + Cf) is 37 uV at tt. The op-amp's and bias block's
+share of the sampled voltage SUM - BS in the sampling connection is 118 uV, 113 uV of it above
+10 MHz and 81 uV above 100 MHz, around the reset loop's crossover near 110 MHz. Every device's
+noise on the next stage's capacitor in the amplify connection is 164 uV, 82 uV at the input, and
+30 uV of that lies below 10 kHz (the pair's flicker noise and the gate currents into SUM, which
+has no DC path in P2). The sum is 148.5 uV against 150 uV (model bench at tt, entry Sampling phase
+of section Op-amp and bias). The P1 term is integrated to 20 GHz, which leaves the top-plate switch's own turn-off
+bandwidth out and is the pessimistic side of the estimate.
 
 **The logic bench exited with an AttributeError in the CI run of 4708fec.** Its module
 docstring was taken out in a clean-up while argparse still read its description from it, and
@@ -833,8 +890,9 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 ranges allow. The op-amp rows ran on the extracted core with `signoff sim signoff/dev_x.toml BENCH
 --corner C [--at vdd=V]`, where dev_x is `signoff/mdac.toml` with two more corners: ss_bcs (ss,
 1.08 V, -40 C, best-case resistors and capacitors) and ff_wcs (ff, 1.32 V, 85 C, worst-case). The
-other blocks ran on their schematics the same way. Every figure below meets its row, so no
-crossing was kept as a row.
+other blocks ran on their schematics the same way. Every figure below met its row then. On the
+resized, drawn core the reset loop missed at ss_bcs, which is now a corner of the stage's
+configuration with a row of its own (entry Sampling phase, section Op-amp and bias).
 
 The table below was made on the op-amp before it was resized (DR26). On the resized, drawn core
 (commit c761d9f) the op-amp benches were run again at the three voltage-temperature crossings
@@ -849,8 +907,11 @@ with `signoff sim signoff/mdac.toml BENCH --corner C --at vdd=V`, and every row 
 | startup, t_ready_us (<= 1000) | 59.3 | 52.3 | 41.5 |
 
 The comparator and phase-generator benches were run again at the same crossings after the strobe
-change and met their rows (section Comparators and ladder). The passive crossings (ss_bcs,
-ff_wcs) were not run again on the resized op-amp.
+change and met their rows (section Comparators and ladder). With p1_loop taking the worst of
+three VIN and the circuit of the entry Sampling phase, p1_loop gave 56.2 deg at ff, 85 C, 1.08 V,
+59.3 deg at ff, -40 C, 1.08 V and 71.5 deg at ss, -40 C, 1.32 V (`signoff sim signoff/mdac.toml
+p1_loop --corner C --at vdd=V`), and 72.1 and 71.7 deg at ff, 1.32 V, 85 and -40 C with
+worst-case passives (the deck run by hand). The other benches were not run again at ff_wcs.
 
 | Bench, figure (limit) | ss, -40 C, 1.32 V | ff, 85 C, 1.08 V | ff, -40 C, 1.08 V | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|
