@@ -54,8 +54,9 @@ The blocks are listed below.
 | phasegen | non-overlapping phases P1, P1E, P2 and the comparators' STROBE from CLK, in static gates |
 
 The pins of the stage are listed below with the levels that the testbench applies. Every input
-except IBIAS is driven through 50 ohms, and VRES is loaded by the next stage's Cs + Cf (3 pF
-through CMOS switches, sampled in P2).
+except IBIAS is driven through 50 ohms, and VRES is loaded by the testbench's stand-in for the
+next stage's Cs + Cf (3 pF through CMOS switches, sampled in P2 and parked at VCM in P1, with its
+top plate on a 0.25 V source).
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
