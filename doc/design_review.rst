@@ -176,11 +176,12 @@ names (drawn blocks extracted), and other runs give their command. A row that is
      - The core's GDS is a file target that every simulation target builds first
      - ``tests/test_make_targets.py`` (``make -n`` in a clean copy)
    * - DR28
-     - Thin margins: model match, reset phase margin, noise
+     - Thin margins: model match, reset phase margin, noise, doublet tail
      - Medium
-     - model_match 0.056 mV at tt; the noise (148.5 uV, 1 %) and the reset phase margin
-       (51.6 deg at ss_bcs, 85 C, 3 %) stay under 20 %, with their attempts in the design notes
-     - ``model`` (rows model_match, input_noise), ``p1_loop``, CI
+     - model_match 0.056 mV at tt; the noise (148.5 uV, 1 %), the reset phase margin (51.6 deg
+       at ss_bcs, 85 C, 3 %) and the doublet tail (0.041 mV at ss_hot, 18 %) stay under 20 %,
+       with their attempts in the design notes
+     - ``model`` (rows model_match, input_noise), ``p1_loop``, ``doublet``, CI
    * - DR29
      - Checks written down as done that were not, tests that could not fail
      - Medium

@@ -14,7 +14,7 @@ from conftest import CASES, ROOT
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 
 import datasheet  # noqa: E402
-from signoff_build import BuildError, load_config, netlist_tag  # noqa: E402
+from signoff_build import BuildError, load_config, netlist_tag, run_folder  # noqa: E402
 
 BUILD = os.path.join(CASES, "sheet")
 STAGE = os.path.join(BUILD, "mdac")
@@ -32,6 +32,18 @@ def note(lines, cell):
     found = [line for line in lines if line.startswith(mark + " ")]
     assert len(found) == 1
     return found[0]
+
+
+# Run folders, named as signoff names them
+@pytest.mark.parametrize("where, folder", [
+    ("tt", "tt"),
+    ("ss_cold sample 3", "ss_cold_sample_3"),
+    ("ss_bcs temp=85.0", "ss_bcs_temp_85.0"),
+    ("ss_bcs temp=-40.0", "ss_bcs_temp_-40.0"),
+    ("ff_hot vdd=1.08", "ff_hot_vdd_1.08"),
+])
+def test_run_folder_of_a_point(where, folder):
+    assert run_folder("spec", "p1_loop", where) == os.path.join("spec", "p1_loop", folder)
 
 
 # Rows

@@ -70,8 +70,9 @@ def figures(path, names):
 
 
 def run_folder(spec_dir, bench, where):
-    """The folder of one run: spec/BENCH/CORNER, or spec/mc/CORNER_sample_N for a sample."""
-    return os.path.join(spec_dir, bench, where.replace(" ", "_"))
+    """The folder of one run: spec/BENCH/CORNER, spec/mc/CORNER_sample_N for a sample, or
+    spec/BENCH/CORNER_temp_85 for a row's changed condition (temp=85), as signoff names them."""
+    return os.path.join(spec_dir, bench, re.sub(r"[^\w.+-]", "_", where))
 
 
 def netlist_tag(spec_dir, bench, where):

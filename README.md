@@ -66,53 +66,54 @@ generator are not drawn yet and carry estimated wire loads.
 
 ## Results
 
-| row | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | limit | netlist |
-|---|---|---|---|---|---|---|---|---|
-| dc_gain | opamp_ol.dc_gain_db | 95.27 | 97.52 | 92.25 | 97.9 | 92.34 | >= 75 dB | extracted ota |
-| phase_margin | loop.pm_deg | 82.3 | 88.1 | 84.37 | 80.25 | 77.17 | >= 50 deg | extracted ota, ladder |
-| residue_error | residue.err_max_mv | 0.2613 | 0.2432 | 0.237 | 0.2991 | 0.2819 | <= 0.55 mV | extracted ota, ladder |
-| gain_error_mc | mc.gain_err_pct |  | 0.0576 (worst of 30) |  |  |  | <= 0.1 % | extracted ota, ladder |
-| threshold_hi_mc | mc.thr_hi_err_mv |  | 13 (worst of 30) |  |  |  | <= 60 mV | extracted ota, ladder |
-| threshold_lo_mc | mc.thr_lo_err_mv |  | 5 (worst of 30) |  |  |  | <= 60 mV | extracted ota, ladder |
-| input_noise | model.noise_in_uv | 139.7 |  |  |  |  | <= 150 uV rms | model |
-| supply_current | supply.idd_ma | 0.9634 |  |  |  |  | <= 1.7 mA | extracted ota, ladder |
-| model_match | model.match_err_mv | 0.1118 | 0.1026 |  |  |  | <= 0.2 mV | model |
-| dc_gain_stretch | opamp_ol.dc_gain_db | 95.27 |  |  |  |  | >= 85 dB (stretch) | extracted ota |
-| pipeline_sndr_stretch | model.sndr_db | 59.27 |  |  |  |  | >= 58 dB (stretch) | model |
-| residue_typ | residue.err_max_mv | 0.2613 |  |  |  |  | <= 0.55 mV | extracted ota, ladder |
-| reset_phase_margin | p1_loop.p1_pm_deg | 63.41 | 72.39 | 62.21 | 61.5 | 57.33 | >= 50 deg | extracted ota, ladder |
-| startup_time | startup.t_ready_us | 53.2 | 52.95 | 74.05 | 39.35 | 55.75 | <= 1000 us | extracted ota |
-| logic_mismatches | logic.mismatches | 0 |  |  |  |  | <= 0 words | RTL in Icarus |
-| logic_reset | logic.unknown_after_reset | 0 |  |  |  |  | <= 0 bits | RTL in Icarus |
-| flow_setup_slack | flow.setup_slack_ns | 18.46 |  |  |  |  | >= 0 ns | routed logic, extracted |
-| flow_hold_slack | flow.hold_slack_ns | 0.1114 |  |  |  |  | >= 0 ns | routed logic, extracted |
-| flow_route_violations | flow.route_violations | 0 |  |  |  |  | <= 0 violations | routed logic, extracted |
-| threshold_edge_residue | threshold_edge.edge_err_max_mv | 0.2381 | 0.2255 | 0.2221 | 0.2696 | 0.2563 | <= 0.55 mV | extracted ota, ladder |
-| threshold_edge_valid | threshold_edge.edge_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | extracted ota, ladder |
-| nonoverlap_min | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6439 | 0.9119 | >= 0.5 ns | extracted ladder |
-| nonoverlap_max | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6439 | 0.9119 | <= 2 ns | extracted ladder |
-| p1e_lead | phasegen_t.p1e_lead_ns | 0.595 | 0.7263 | 0.8881 | 0.4076 | 0.5256 | >= 0.3 ns | extracted ladder |
-| dac_connection | phasegen_t.tdec_ns | 2.411 | 2.693 | 3.575 | 1.652 | 2.309 | <= 4 ns | extracted ladder |
-| cmp_decision_hi | cmp_t.tdec_hi_ns | 0.5553 | 0.9567 | 0.8813 | 0.3827 | 0.4029 | <= 3 ns | extracted ladder |
-| cmp_decision_lo | cmp_t.tdec_lo_ns | 0.8326 | 2.011 | 1.559 | 0.5036 | 0.5502 | <= 3 ns | extracted ladder |
-| cmp_valid | cmp_t.q_invalid | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | extracted ladder |
-| ladder_tap_hi | cmp_t.vth_hi_err_mv | 0.9951 | 0.915 | 0.8992 | 1.109 | 1.09 | <= 2 mV | extracted ladder |
-| ladder_tap_lo | cmp_t.vth_lo_err_mv | 0.9949 | 0.9147 | 0.899 | 1.109 | 1.091 | <= 2 mV | extracted ladder |
-| vd_span | opamp_ol.vd_span_uv | 10.49 | 8.185 | 15.24 | 7.733 | 14.77 | <= 60 uV | extracted ota |
-| doublet_tail | doublet.tail_mv | 0.02073 | 0.01048 | 0.03174 | 0.03199 | 0.02062 | <= 0.05 mV | extracted ota |
-| leak_phase | settle.drift_phase_mv | 0.002494 | 0.0004915 | 0.0006365 | 0.008643 | 0.01714 | <= 0.05 mV | extracted ota, ladder |
-| feed_refp | residue.ifeed_refp_ua | 0.00288 | 0.01037 | 0.04357 | 0.0017 | 0.003693 | <= 0.1 uA | extracted ota, ladder |
-| feed_vcm | residue.ifeed_cm_ua | 0.001622 | 0.01093 | 0.02196 | 0.0006502 | 0.001771 | <= 0.1 uA | extracted ota, ladder |
-| feed_refn | residue.ifeed_refn_ua | 0.001791 | 0.009085 | 0.02037 | 0.0005751 | 0.001818 | <= 0.1 uA | extracted ota, ladder |
-| feed_vsum | residue.ifeed_sum_ua | 0.001403 | 0.001985 | 0.002041 | 0.0008096 | 0.001513 | <= 0.1 uA | extracted ota, ladder |
-| ron_vin | switch_ron.ron_vin_ohm | 251.9 | 757.1 | 503.8 | 134.4 | 178 | <= 1000 ohm | schematic |
-| ron_cf | switch_ron.ron_cf_ohm | 81.53 | 233.1 | 161.2 | 43.95 | 58.39 | <= 300 ohm | schematic |
-| ron_refp | switch_ron.ron_refp_ohm | 544.3 | 561 | 627 | 447.6 | 495.3 | <= 1000 ohm | schematic |
-| ron_vcm | switch_ron.ron_cm_ohm | 272.1 | 633.8 | 638.1 | 133.4 | 212.2 | <= 1000 ohm | schematic |
-| ron_refn | switch_ron.ron_refn_ohm | 299.8 | 410.8 | 507.1 | 199.3 | 280.6 | <= 1000 ohm | schematic |
-| decision_on_held_vin | case2_release.wrong_held | 0 | 0 | 0 | 0 | 0 | <= 0 decisions | schematic |
+| row | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_bcs | limit | netlist |
+|---|---|---|---|---|---|---|---|---|---|
+| dc_gain | opamp_ol.dc_gain_db | 95.35 | 97.45 | 92.13 | 97.99 | 92.44 | 97.45 | >= 75 dB | extracted ota |
+| phase_margin | loop.pm_deg | 87.88 | 96.08 | 89.92 | 85.9 | 81.43 | 86.5 | >= 50 deg | extracted ota, ladder |
+| residue_error | residue.err_max_mv | 0.2604 | 0.2433 | 0.2388 | 0.2966 | 0.2815 | 0.298 | <= 0.55 mV | extracted ota, ladder |
+| gain_error_mc | mc.gain_err_pct |  | 0.05145 (worst of 30) |  |  |  |  | <= 0.1 % | extracted ota, ladder |
+| threshold_hi_mc | mc.thr_hi_err_mv |  | 13 (worst of 30) |  |  |  |  | <= 60 mV | extracted ota, ladder |
+| threshold_lo_mc | mc.thr_lo_err_mv |  | 5 (worst of 30) |  |  |  |  | <= 60 mV | extracted ota, ladder |
+| input_noise | model.noise_in_uv | 148.5 |  |  |  |  |  | <= 150 uV rms | model |
+| supply_current | supply.idd_ma | 1.022 |  |  |  |  |  | <= 1.7 mA | extracted ota, ladder |
+| model_match | model.match_err_mv | 0.0556 | 0.103 |  |  |  |  | <= 0.2 mV | model |
+| dc_gain_stretch | opamp_ol.dc_gain_db | 95.35 |  |  |  |  |  | >= 85 dB (stretch) | extracted ota |
+| pipeline_sndr_stretch | model.sndr_db | 59.03 |  |  |  |  |  | >= 58 dB (stretch) | model |
+| residue_typ | residue.err_max_mv | 0.2604 |  |  |  |  |  | <= 0.55 mV | extracted ota, ladder |
+| reset_phase_margin | p1_loop.p1_pm_deg | 65.96 | 65.94 | 62.55 | 63.68 | 61.44 | 55.09 | >= 50 deg | extracted ota, ladder |
+| startup_time | startup.t_ready_us | 53.2 | 48.65 | 75.85 | 39.4 | 55.85 | 51.55 | <= 1000 us | extracted ota |
+| logic_mismatches | logic.mismatches | 0 |  |  |  |  |  | <= 0 words | RTL in Icarus |
+| logic_reset | logic.unknown_after_reset | 0 |  |  |  |  |  | <= 0 bits | RTL in Icarus |
+| flow_setup_slack | flow.setup_slack_ns | 18.46 |  |  |  |  |  | >= 0 ns | routed logic, extracted |
+| flow_hold_slack | flow.hold_slack_ns | 0.1114 |  |  |  |  |  | >= 0 ns | routed logic, extracted |
+| flow_route_violations | flow.route_violations | 0 |  |  |  |  |  | <= 0 violations | routed logic, extracted |
+| threshold_edge_residue | threshold_edge.edge_err_max_mv | 0.2443 | 0.2325 | 0.2358 | 0.271 | 0.2607 |  | <= 0.55 mV | extracted ota, ladder |
+| threshold_edge_valid | threshold_edge.edge_invalid | 0 | 0 | 0 | 0 | 0 |  | <= 0 decisions | extracted ota, ladder |
+| nonoverlap_min | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6439 | 0.9119 |  | >= 0.5 ns | extracted ladder |
+| nonoverlap_max | phasegen_t.nonov12_ns | 0.9811 | 1.167 | 1.527 | 0.6439 | 0.9119 |  | <= 2 ns | extracted ladder |
+| p1e_lead | phasegen_t.p1e_lead_ns | 0.595 | 0.7263 | 0.8881 | 0.4076 | 0.5256 |  | >= 0.3 ns | extracted ladder |
+| dac_connection | phasegen_t.tdec_ns | 2.411 | 2.693 | 3.575 | 1.652 | 2.309 |  | <= 4 ns | extracted ladder |
+| cmp_decision_hi | cmp_t.tdec_hi_ns | 0.5553 | 0.9567 | 0.8813 | 0.3827 | 0.4029 |  | <= 3 ns | extracted ladder |
+| cmp_decision_lo | cmp_t.tdec_lo_ns | 0.8326 | 2.011 | 1.559 | 0.5036 | 0.5502 |  | <= 3 ns | extracted ladder |
+| cmp_valid | cmp_t.q_invalid | 0 | 0 | 0 | 0 | 0 |  | <= 0 decisions | extracted ladder |
+| ladder_tap_hi | cmp_t.vth_hi_err_mv | 0.9951 | 0.915 | 0.8992 | 1.109 | 1.09 |  | <= 2 mV | extracted ladder |
+| ladder_tap_lo | cmp_t.vth_lo_err_mv | 0.9949 | 0.9147 | 0.899 | 1.109 | 1.091 |  | <= 2 mV | extracted ladder |
+| vd_span | opamp_ol.vd_span_uv | 10.42 | 8.297 | 15.58 | 7.676 | 14.62 | 8.297 | <= 60 uV | extracted ota |
+| doublet_tail | doublet.tail_mv | 0.02004 | 0.02258 | 0.04091 | 0.02949 | 0.01973 |  | <= 0.05 mV | extracted ota |
+| leak_phase | settle.drift_phase_mv | 0.002622 | 0.000481 | 0.0006442 | 0.008876 | 0.01667 |  | <= 0.05 mV | extracted ota, ladder |
+| feed_refp | residue.ifeed_refp_ua | 0.001126 | 0.009564 | 0.03253 | 0.0003633 | 0.0008662 | 0.001384 | <= 0.1 uA | extracted ota, ladder |
+| feed_vcm | residue.ifeed_cm_ua | 0.0002406 | 0.008707 | 0.01509 | 0.0008951 | 0.002246 | 0.00155 | <= 0.1 uA | extracted ota, ladder |
+| feed_refn | residue.ifeed_refn_ua | 0.000391 | 0.007937 | 0.01554 | 0.0005196 | 0.001687 | 0.001001 | <= 0.1 uA | extracted ota, ladder |
+| feed_vsum | residue.ifeed_sum_ua | 0.001738 | 0.001238 | 0.0009191 | 0.001074 | 0.001997 | 0.001347 | <= 0.1 uA | extracted ota, ladder |
+| ron_vin | switch_ron.ron_vin_ohm | 251.9 | 757.1 | 503.8 | 134.4 | 178 |  | <= 1000 ohm | schematic |
+| ron_cf | switch_ron.ron_cf_ohm | 81.53 | 233.1 | 161.2 | 43.95 | 58.39 |  | <= 300 ohm | schematic |
+| ron_refp | switch_ron.ron_refp_ohm | 544.3 | 561 | 627 | 447.6 | 495.3 |  | <= 1000 ohm | schematic |
+| ron_vcm | switch_ron.ron_cm_ohm | 272.1 | 633.8 | 638.1 | 133.4 | 212.2 |  | <= 1000 ohm | schematic |
+| ron_refn | switch_ron.ron_refn_ohm | 299.8 | 410.8 | 507.1 | 199.3 | 280.6 |  | <= 1000 ohm | schematic |
+| decision_on_held_vin | case2_release.wrong_held | 0 | 0 | 0 | 0 | 0 |  | <= 0 decisions | schematic |
+| reset_phase_margin_bcs | p1_loop.p1_pm_deg |  |  |  |  |  | 51.6 (worst of 2) | >= 50 deg | extracted ota, ladder |
 
-Generated by tools/results_table.py from the CI run of commit a80e984 on a fresh clone (.ci/run, 2026-12-26, make test 1403 s on 8 cores).
+Generated by tools/results_table.py from the CI run of commit cc93307 on a fresh clone (.ci/run, 2026-12-26, make test 1582 s on 8 cores).
 
 An empty cell is a corner the row does not apply to (the specification sets supply current,
 noise and the stretch rows at tt, mismatch at ss_cold, the model's match at tt and ss_cold, and
@@ -121,14 +122,17 @@ whose bench simulates those drawn blocks (the op-amp core, the threshold ladder)
 extracted netlists, with the other blocks as schematics with estimated wire loads. "Model" marks the Python model's figures, whose parameters
 come from block runs on the extracted core at the same corner. The mismatch rows show the worst
 of 30 samples at ss, -40 C, 1.08 V, with the kit's mismatch libraries for MOS devices, resistors
-and capacitors: gain error 0.0576 %, 0.042 % inside its limit, and threshold errors 13 and
-5 mV (found to 2 mV), 47 and 55 mV inside theirs.
+and capacitors: gain error 0.0515 %, 0.048 % inside its limit, and threshold errors 13 and
+5 mV (found to 2 mV), 47 and 55 mV inside theirs. The column ss_bcs is the crossing of slow
+devices with best-case resistors and capacitors at 1.08 V and -40 C, and reset_phase_margin_bcs
+shows the worst of -40 and 85 C there.
 
-The model matches the whole stage's residue on the 26 held inputs within 0.112 mV at tt and
-0.103 mV at ss_cold (limit 0.2 mV). The input-referred noise is an estimate, 140 uV rms at tt,
-from kT/C (37 uV), the op-amp's noise sampled in P1 (105 uV) and the noise on the next stage's capacitor
-in P2 referred to the input (84 uV), because ngspice has no periodic noise analysis. A 10-bit pipeline of
-eight such stages and a two-bit flash gives an SNDR of 59.3 dB on the model (stretch row, 58 dB).
+The model matches the whole stage's residue on the 26 held inputs within 0.056 mV at tt and
+0.103 mV at ss_cold (limit 0.2 mV). The input-referred noise is an estimate, 148.5 uV rms at tt,
+from kT/C (37 uV), the op-amp's and bias block's noise sampled in P1 on SUM - BS (118 uV) and the
+noise on the next stage's capacitor in P2 referred to the input (82 uV), because ngspice has no
+periodic noise analysis. A 10-bit pipeline of eight such stages and a two-bit flash gives an SNDR
+of 59.0 dB on the model (stretch row, 58 dB).
 The digital error correction gives the model's word on all 4608 vectors, has no unknown output
 bit after reset, and routes at 10 MHz with 18.5 ns of setup slack and 0.11 ns of hold slack over
 the slow and fast libraries with a 5 % derate. The three planted faults of the stage's
@@ -136,11 +140,12 @@ configuration (the Cf switch at a tenth of its width, the sampling units at a te
 size, one alignment delay of the correction one register too long) each failed their row, and
 the layout fault failed LVS.
 
-Every row is met in that run, and `signoff/pending` is empty. Two margins stay under 20 % at
+Every row is met in that run, and `signoff/pending` is empty. Three margins stay under 20 % at
 their worst corner, each with its attempts in `doc/design-notes.md` (section Op-amp and bias):
-the noise estimate (139.7 uV against 150 uV, 7 %) and the reset phase margin (57.3 deg at ff_hot
-against 50 deg, 15 %). The noise follows Ceq, which Cc1 = A3 Ceq and Cc1 at most 20 pF hold
-under 2 pF.
+the noise estimate (148.5 uV against 150 uV, 1 %), the sampling-phase margin (51.6 deg at ss_bcs
+and 85 C against 50 deg, 3 %) and the doublet tail (0.041 mV at ss_hot against 0.05 mV, 18 %).
+The noise follows Ceq, which Cc1 = A3 Ceq and Cc1 at most 20 pF hold under 2 pF, and each degree
+of sampling-phase margin that Rf or the top-plate switch buys costs 0.6 to 0.9 uV of it.
 
 ## Sign-off
 
@@ -152,7 +157,10 @@ signoff/ota.toml` judges the drawn op-amp core alone (DRC, LVS, extraction, area
 gain at every corner, extracted), and `signoff run signoff/ladder.toml` the drawn ladder alone
 (the same checks and its DC tap error). `signoff run signoff/mdac.toml` judges every row of the
 specification (the locked `signoff/mdac.limits.toml`) and the project's own rows at every
-corner, with the op-amp core and the ladder extracted. The last line of each run is its
+corner, with the op-amp core and the ladder extracted. Its sixth corner, ss_bcs (slow devices
+with best-case resistors and capacitors), runs the specification's every-corner rows, the own
+rows on the same benches (reference feeds, vd_span) and the sampling-phase margin row
+reset_phase_margin_bcs. The last line of each run is its
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in `signoff/pending`. The stage is not signed off.
 

@@ -81,7 +81,10 @@ current through the DAC's reference feeds.
 ## 3. Operating conditions
 
 The stage is specified at the five corners below. The slow and fast process corners use the
-kit's worst-case and best-case resistor and capacitor models.
+kit's worst-case and best-case resistor and capacitor models. A sixth corner, ss_bcs, crosses slow
+devices with best-case resistors and capacitors: the specification's rows that hold at every
+corner are judged there too, and the sampling-phase margin also at 85 C
+(reset_phase_margin_bcs).
 
 <!-- table:corners -->
 

@@ -259,10 +259,16 @@ Attempts, each on the extracted core with the noise decks at tt and p1_loop at s
   near 118 MHz with 3.2 um. Kept: 3.2 um (0.89 kohm at tt), which leaves margin on both rows. The
   core's area from sign-off is unchanged (26,863 um2).
 
-Result on this circuit, with `signoff sim signoff/mdac.toml BENCH --corner C` before the CI run:
-input noise 148.5 uV at tt (kT/C 37.2, sampling connection 118.1 and amplify connection 82.0 uV),
-model_match 0.056 mV at tt and 0.103 mV at ss_cold, reset phase margin 55.1 deg at ss_bcs (-40 C)
-and 51.6 deg at 85 C, 60.9 to 66.0 deg at the five corners. The residue at ss_bcs is 0.298 mV.
+Result on this circuit, in the CI run of cc93307 (signoff/mdac.toml SIGNOFF PASS): input noise
+148.5 uV at tt (kT/C 37.2, sampling connection 118.1 and amplify connection 82.0 uV), model_match
+0.056 mV at tt and 0.103 mV at ss_cold, reset phase margin 55.1 deg at ss_bcs (-40 C) and 51.6 deg
+there at 85 C, 61.4 to 66.0 deg at the five corners, residue 0.298 mV at ss_bcs. Two figures moved
+that no attempt above aimed at: the supply current rose from 0.963 to 1.022 mA, 10 uA of it in the
+VBO diode and 45 uA in the output stage, since the diode of two 2 um fingers at 20 uA sets more
+output current than the single 2 um diode at 10 uA did (opamp_ol at tt, 903 and 959 uA for the
+op-amp and bias, run outside CI); and the doublet tail at ss_hot rose
+from 0.032 to 0.041 mV (limit 0.05 mV), its 18 kHz cascade-zero term at 0.84 V moving from -26 to
+-35 uV as A3 falls with the larger current.
 
 ## Op-amp core layout
 
@@ -304,7 +310,7 @@ extracted, and from the same command with `--schematic`.
 
 The area (ota.area_um2) is 25,877 um2 against the goal of 30,000 um2, and the wiring
 (ota.wiring_fF) 934 fF. The picture `doc/ota_layout.png` is `$PYTHON_EXE tools/layout_png.py
-build/layout/ota.gds doc/ota_layout.png` on the GDS of c86a685; its default width is now 500 px,
+build/layout/ota.gds doc/ota_layout.png` on the GDS of 3724c21; its default width is now 500 px,
 since the taller core gave 143 kB at 700 px, over the tool's 100 kB. At the crossing ff, 85 C, 1.08
 V (`--at vdd=1.08`) the extracted margin is 49.8 deg against 58.3 deg on the schematic. By the same
 diagnostic, N's capacitance to VSS (115 fF, almost all of it Cc1's bottom plate over the substrate)
