@@ -191,16 +191,17 @@ output of `make -n` in a copy of the tree without `build/`.
 
 `.ci/run` stops at once when `FLOW_HOME` is unset or holds no OpenROAD flow, or when `PDK_ROOT`
 holds no ihp-sg13g2 kit. It then empties HOME, installs what it uses, runs `make test` and prints
-`signoff/pending`. On a fresh clone of a80e984 its `make test` took 1403 s on 8 cores, of which
-1175 s were the stage's rows and 202 s its faults, and the whole `.ci/run` 23 min 36 s of wall
-time and 144 core-minutes of CPU time (`time`, user), inside the 30 minutes and inside the 150
-core-minutes that a two-core machine needs to finish within CI's two hours (other jobs shared
-the machine during that run). signoff/ladder.toml, signoff/ota.toml and signoff/mdac.toml all
-ended SIGNOFF PASS. The run of 359fffa, before the ladder was drawn, took 20 min 26 s and 140
-core-minutes. The CPU time is not steady on this machine: five fresh-clone runs (359fffa,
-5459a06, a80e984, b10de13 and 6e0292a; the first two, and the last three, with identical
-figures) read 140, 145, 144, 147 and 154 core-minutes, so the 150 core-minute aim is missed in
-one run in five and has no margin. The simulations integrate with the damped trapezoidal rule
+`signoff/pending`. On a fresh clone of 552569f its `make test` took 1767 s on 8 cores, of which
+1444 s were the stage's rows and 288 s its faults, and the whole `.ci/run` 29 min 46 s of wall
+time and 201 core-minutes of CPU time (`time`, user). signoff/ladder.toml, signoff/ota.toml and
+signoff/mdac.toml all ended SIGNOFF PASS, with the same figures as the run of cc93307 that the
+table above names (26 min 38 s and 182 core-minutes; its datasheet step stopped on a run-folder
+name, fixed in 552569f). The wall time is inside the 30 minutes, but the CPU time is well over
+the 150 core-minutes aimed at, so that a two-core machine finishes within CI's two hours with
+room to spare; the runs before the corner ss_bcs read 140 to 154 core-minutes. Timed apart, the
+corner ss_bcs costs about 5 core-minutes (its residue run 226 s), and side by side the residue
+run at tt took 252 s of CPU on the present circuit against 238 s on the one before (6 %); the
+rest of the rise was not traced, and two runs of the same figures differed by 19 core-minutes. The simulations integrate with the damped trapezoidal rule
 (xmu 0.4), which reads the gain error converged at reltol 1e-5 in about a quarter fewer steps
 than gear, the mismatch bench finds each threshold to 2 mV, and the model bench runs its
 whole-stage and comparator runs beside its other runs (`doc/design-notes.md`, section Benches).
