@@ -240,10 +240,11 @@ the reset loop's margin at about 0.6 to 0.9 uV a degree for each lever below.
 Attempts, each on the extracted core with the noise decks at tt and p1_loop at ss_bcs (-40 and
 85 C), run by hand outside CI, and the residue or model bench with `signoff sim` where named:
 - Noise (1): VBO's capacitor as MIM of the same 1.1 pF: 146.9 uV. As 2.2 pF (38 um square):
-  144.6 uV, but the output step's kick on VBO then decayed in 15 ns, not 8 ns, and the whole
-  stage's residue at VIN = 0.84 V rose by 0.12 mV. The model does not carry that memory, so
-  model_match read 0.232 mV at tt against 0.2 mV (model bench on this circuit with Rf at 3.2 um):
-  not kept. Kept: 2.2 pF with XMod and its feed at twice their width and current (20 uA, an 18:1
+  144.6 uV, but the output step's kick on VBO then decays in 15 ns, not 8 ns. With that change
+  alone the whole stage's VRES at VIN = 0.84 V rose by 0.12 mV (0.839902 to 0.840018 V), where Rf
+  at 3.2 um alone left it at 0.839907 V (`signoff sim signoff/mdac.toml residue --corner tt`, one
+  change each). The model has no term for it, so model_match read 0.232 mV at tt against 0.2 mV
+  (model bench with both changes): not kept. Kept: 2.2 pF with XMod and its feed at twice their width and current (20 uA, an 18:1
   mirror), so that the line's decay is 7 ns again, 146.1 uV. With XMno in two fingers the
   operating point of the model's offset deck failed at tt, so XMno is one finger 4 um wide.
 - Margin (1): XMt 1.5 and 2 times as wide, its dummy scaled: 52.9 and 55.1 deg at -40 C, 50.0 and
@@ -266,9 +267,10 @@ there at 85 C, 61.4 to 66.0 deg at the five corners, residue 0.298 mV at ss_bcs.
 that no attempt above aimed at: the supply current rose from 0.963 to 1.022 mA, 10 uA of it in the
 VBO diode and 45 uA in the output stage, since the diode of two 2 um fingers at 20 uA sets more
 output current than the single 2 um diode at 10 uA did (opamp_ol at tt, 903 and 959 uA for the
-op-amp and bias, run outside CI); and the doublet tail at ss_hot rose
-from 0.032 to 0.041 mV (limit 0.05 mV), its 18 kHz cascade-zero term at 0.84 V moving from -26 to
--35 uV as A3 falls with the larger current.
+op-amp and bias, run outside CI); and the doublet tail at ss_hot rose from 0.032 mV (CI run of
+a80e984) to 0.041 mV (limit 0.05 mV), almost all of it the 18 kHz cascade-zero term at 0.84 V
+(-35 uV). The larger output current lowers A3, which sets that term's balance with Cc1; the
+rise was not isolated.
 
 ## Op-amp core layout
 

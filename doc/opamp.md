@@ -54,7 +54,8 @@ In the sampling connection the op-amp drives Cs + Cf through the top-plate switc
 0.8 kohm), which puts a pole near 55 MHz in the feedback path, below the unity-feedback crossover
 of 75 to 165 MHz. Rf is therefore longer than the amplify load alone asks: its zero lies near
 100 MHz at typical passives and near 120 MHz at best-case ones, where it restores the margin. A
-longer Rf or a wider top-plate switch buys margin at 0.6 to 0.9 uV of sampled noise a degree.
+longer Rf or a wider top-plate switch buys margin at 0.6 to 0.9 uV of sampled noise a degree
+(design notes, entry Sampling phase of section Op-amp and bias, runs outside CI).
 
 ## 3. Figures
 
